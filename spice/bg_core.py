@@ -2,16 +2,18 @@
 from pathlib import Path
 
 TAPS = 64
-BASE_UNITS = 9        # long units from VA to the bottom of the tap run
+BASE_UNITS = 8        # long units from VA to the bottom of the tap run
 BASE_TRIMS = 2        # short units between them and tap0, which put code 32 on the magic voltage
 TOP_UNITS = 4         # long units above tap63, 2 R1 toward VTOP
-R2B_UNITS = 19        # long units, plus BASE_TRIMS short ones, to match R2A
+R2B_UNITS = 20        # long units, plus BASE_TRIMS short ones, to match R2A
 R1_UNITS = 2
 DUMMIES = 16
 
-# rppd at 2 um width for 15 nm edge matching; 53 um gives 6.88 kohm, 4.8 um gives 655 ohm (2.6 mV at 4 uA)
+# rppd at 2 um width for 15 nm edge matching; 53 um gives 6.88 kohm, 6.5 um gives 875 ohm (3.5 mV at 4 uA)
+# A 3.5 mV step lets 31 codes reach 85 mV above the magic voltage on a part whose step has shrunk by
+# a fifth with its low V0.
 LONG = "w=2u l=53u"
-SHORT = "w=2u l=4.8u"
+SHORT = "w=2u l=6.5u"
 
 
 def resistor(name, plus, minus, size):
@@ -45,7 +47,7 @@ def netlist():
     trims = ["ab_t0", *(f"ab_t{index}" for index in range(1, BASE_TRIMS)), "tap0"]
     lines += chain("AT_", trims, SHORT)
     taps = [f"tap{k}" for k in range(TAPS)]
-    lines += ["* one 2.6 mV step between neighbouring taps"]
+    lines += ["* one 3.5 mV step between neighbouring taps"]
     lines += chain("T_", taps, SHORT)
     upper = ["tap63", *(f"at{index}" for index in range(1, TOP_UNITS)), "vtop"]
     lines += ["* top segment, so every tap sees 20 kohm or more toward VTOP"]

@@ -74,12 +74,11 @@ def check_reading(label, value):
 
 
 def predict_code(v0, cal):
+    """The nearest code on the scaled step, clamped to the range; the read-back judges a clamped one."""
     v0 = check_reading("V0", v0)
     step = cal.step_at(v0)
     code = RESET_CODE + math.floor((cal.vmagic - v0) / step + 0.5)
-    if not CODE_MIN <= code <= CODE_MAX:
-        raise TrimError(f"predicted code {code} for V0 = {v0:.5f} V is outside {CODE_MIN} to {CODE_MAX}")
-    return code
+    return min(max(code, CODE_MIN), CODE_MAX)
 
 
 def trim(read, write, cal):
@@ -105,18 +104,22 @@ def trim(read, write, cal):
                         f"by {abs(v1 - expected) / step:.2f} steps, more than {PREDICTION_STEPS}")
 
     # ONE-STEP CORRECTION
+    # At either end of the range there is no code to move to, so the last reading alone decides.
     final = v1
+    beyond = ""
     if abs(v1 - cal.vmagic) > step / 2:
-        code += 1 if v1 < cal.vmagic else -1
-        if not CODE_MIN <= code <= CODE_MAX:
-            raise TrimError(f"correction code {code} after V1 = {v1:.5f} V is outside {CODE_MIN} to {CODE_MAX}")
-        write(code)
-        final = measure("V2")
+        wanted = code + (1 if v1 < cal.vmagic else -1)
+        if CODE_MIN <= wanted <= CODE_MAX:
+            code = wanted
+            write(code)
+            final = measure("V2")
+        else:
+            beyond = f", and code {wanted} is outside {CODE_MIN} to {CODE_MAX}"
 
     # FINAL CHECK
     label = f"V{len(readings) - 1}"
     error = final - cal.vmagic
     if abs(error) > step / 2 + READ_MARGIN:
         raise TrimError(f"reading {label} = {final:.5f} V at code {code} is {error * 1e3:+.3f} mV from vmagic, "
-                        f"more than {(step / 2 + READ_MARGIN) * 1e3:.3f} mV")
+                        f"more than {(step / 2 + READ_MARGIN) * 1e3:.3f} mV{beyond}")
     return TrimResult(code=code, readings=readings, error=error)

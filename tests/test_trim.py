@@ -110,18 +110,31 @@ def test_codes_at_the_ends_are_reachable(code):
     assert abs(result.error) < 1e-9
 
 
-@pytest.mark.parametrize("code", [-1, 64])
-def test_targets_beyond_the_ends_fail(code):
+@pytest.mark.parametrize("code, end", [(-1, 0), (64, 63)])
+def test_targets_beyond_the_ends_fail(code, end):
+    # The prediction is clamped to the end, whose reading is a whole step off
     chip = tracking_step(v0_for_code(code))
-    with pytest.raises(TrimError, match=rf"predicted code {code} "):
+    with pytest.raises(TrimError, match=rf"reading V1 = .* at code {end} is .* and code {code} is outside 0 to 63"):
         run(chip)
-    assert chip.writes == [32]
+    assert chip.writes == [32, end]
+
+
+@pytest.mark.parametrize("code, end", [(63.6, 63), (-0.6, 0)])
+def test_clamped_prediction_trims_at_the_end(code, end):
+    # The nearest code lies just past the end, and the end itself is within half a step plus the margin
+    chip = tracking_step(v0_for_code(code))
+    result = run(chip)
+    assert chip.writes == [32, end]
+    assert result.code == end
+    step = CAL.step_at(result.readings[0])
+    assert result.error == pytest.approx((end - code) * step, abs=1e-9)
 
 
 def test_far_beyond_the_end_fails():
     chip = tracking_step(0.90)
-    with pytest.raises(TrimError, match=r"predicted code 123 .* outside 0 to 63"):
+    with pytest.raises(TrimError, match=r"reading V1 = .* at code 63 is -\d+\.\d+ mV .* code 64 is outside 0 to 63"):
         run(chip)
+    assert chip.writes == [32, 63]
 
 
 def test_correction_beyond_the_end_fails():
@@ -129,9 +142,35 @@ def test_correction_beyond_the_end_fails():
     v0 = v0_for_code(0)
     step = CAL.step_at(v0) * 0.97
     chip = fixed_step(v0, step)
-    with pytest.raises(TrimError, match=r"correction code -1 "):
+    with pytest.raises(TrimError, match=r"reading V1 = .* at code 0 is \+3\.\d+ mV .* code -1 is outside 0 to 63"):
         run(chip)
     assert chip.writes == [32, 0]
+
+
+# REACH OF A 3.5 MV STEP
+# V0 spreads by about 19 mV sigma, so the trim must reach 85 mV on either side of vmagic.
+
+REACH_CAL = Calibration(vmagic=VMAGIC, step=3.5e-3, d=D)
+
+
+def tracking_reach(v0):
+    return fixed_step(v0, REACH_CAL.step_at(v0))
+
+
+@pytest.mark.parametrize("offset, code", [(-85e-3, 62), (85e-3, 12)])
+def test_reach_of_85_mv(offset, code):
+    chip = tracking_reach(VMAGIC + offset)
+    result = trim(chip.read, chip.write, REACH_CAL)
+    assert result.code == code
+    assert abs(result.error) <= REACH_CAL.step_at(VMAGIC + offset) / 2
+
+
+@pytest.mark.parametrize("offset, end", [(-100e-3, 63), (160e-3, 0)])
+def test_beyond_the_reach_fails(offset, end):
+    chip = tracking_reach(VMAGIC + offset)
+    with pytest.raises(TrimError, match=rf"reading V1 = .* at code {end} is "):
+        trim(chip.read, chip.write, REACH_CAL)
+    assert chip.writes == [32, end]
 
 
 # ONE-STEP CORRECTION

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo magic test pytest signoff clean
+.PHONY: all netlists demo magic reach test pytest signoff clean
 
 all: netlists
 
@@ -22,6 +22,10 @@ demo: netlists
 # typical sweep behind anira/magic.py; some minutes on 4 cores
 magic: netlists
 	$(PYTHON) scripts/magic.py
+
+# trims parts 86 mV either side of the magic voltage at each corner's process
+reach: netlists
+	$(PYTHON) scripts/reach.py
 
 test: pytest signoff
 

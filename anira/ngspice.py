@@ -74,23 +74,38 @@ def number(values, key, where):
     return values[key]
 
 
-def kit_setup(folder, temp=27, supply=3.3, digital=1.2):
-    """A typical-corner header and start-up file for runs outside signoff, as signoff writes them."""
+# process, passives and diodes of the sign-off corners
+PROCESS = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"),
+           "slow": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"),
+           "fast": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff")}
+
+
+def kit_setup(folder, temp=27, supply=3.3, digital=1.2, corner="tt"):
+    """A header and start-up file for runs outside signoff, as signoff writes them, at a corner's process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("PDK_ROOT"):
         raise SimulationError("PDK_ROOT is not set")
+    if corner not in PROCESS:
+        raise SimulationError(f"no corner {corner!r}; the corners are {', '.join(PROCESS)}")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     models = kit / "models"
-    header = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
-              f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
-              f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
+    mos, res, cap, hbt, dio = PROCESS[corner]
+    header = [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerMOShv.lib {mos}",
+              f".lib {models}/cornerRES.lib {res}", f".lib {models}/cornerCAP.lib {cap}",
+              f".lib {models}/cornerHBT.lib {hbt}", f".lib {models}/cornerDIO.lib {dio}",
               ".option seed=1 method=gear reltol=1e-4 rshunt=1e12", f".temp {temp}", f".param vdd={supply}", f".param vddd={digital}"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     init = ["set num_threads=1"] + [f"osdi {path}" for path in sorted((kit / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     return folder / "header.spice"
+
+
+def q1_cells(folder, area):
+    """The seven blocks, with Q1's emitter area scaled as a mismatch sample would scale it."""
+    plain = "XQ1 va va vssa vssa npn13G2 selft=0"
+    return cells(folder, {plain: f"{plain} Nx={area:g}"})
 
 
 def cells(folder, replace=None):
@@ -100,6 +115,7 @@ def cells(folder, replace=None):
         if old not in text:
             raise SimulationError(f"'{old}' is not in the blocks")
         text = text.replace(old, new)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / "cells.spice"
     path.write_text(text)
     return path

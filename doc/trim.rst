@@ -11,16 +11,23 @@ Steps
 
 #. Write code 32, the reset code, and read V0.
 #. Scale the step by that reading, s = s0 (1 + (V0 - Vmagic) / D), and predict the code as
-   32 + floor((Vmagic - V0) / s + 0.5).
+   32 + floor((Vmagic - V0) / s + 0.5), clamped to 0 to 63.
 #. Write the predicted code and read V1.
-#. If V1 is more than half a step from Vmagic, move one code toward it, write it and read V2.
+#. If V1 is more than half a step from Vmagic, move one code toward it, write it and read V2. At
+   code 0 or 63 there is no code to move to, and V1 is the last reading.
 
-The part fails the trim, with a message naming the reading or code, in any of these cases:
+A part whose nearest code lies just past either end is thus trimmed at that end if its reading there
+passes the last check. The part fails the trim, with a message naming the reading and the code, in
+any of these cases:
 
 - a reading is not a finite number between 0.8 and 1.4 V;
-- a predicted or corrected code is outside 0 to 63;
 - V1 misses its prediction, V0 + (code - 32) s, by more than 1.5 steps;
 - the last reading is still more than half a step plus 0.5 mV from Vmagic.
+
+The step is near 3.5 mV. It shrinks with V0, because a low V0 comes from a large Q1 and so from a
+small PTAT current, and the 31 codes above the reset code reach 31 s0 (1 - 0.085 / D), or 86 mV,
+for a part that reads 85 mV low. V0 spreads by about 19 mV sigma over mismatch, so the reach holds
+4.5 sigma on either side.
 
 Calibration
 -----------

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anira.measure import box_drift_ppm  # noqa: E402
-from anira.ngspice import ROOT, Reference, cells, kit_setup  # noqa: E402
+from anira.ngspice import ROOT, Reference, kit_setup, q1_cells  # noqa: E402
 
 BUILD = ROOT / "build" / "magic"
 OUTPUT = ROOT / "anira" / "magic.py"
@@ -16,14 +16,6 @@ CODES = range(24, 41)
 TEMPS = (-40, 125, 5)
 AREAS = (0.9, 1.0, 1.1)
 WORKERS = int(os.environ.get("MAGIC_JOBS", "4"))
-
-
-def q1_cells(area):
-    """The seven blocks, with Q1's emitter area scaled as a mismatch sample would scale it."""
-    folder = BUILD / f"q1_{area:g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    plain = "XQ1 va va vssa vssa npn13G2 selft=0"
-    return cells(folder, {plain: f"{plain} Nx={area:g}"})
 
 
 def sweep(code):
@@ -41,7 +33,7 @@ def reading(area, code):
 def main():
     kit_setup(BUILD)
     for area in AREAS:
-        q1_cells(area)
+        q1_cells(BUILD / f"q1_{area:g}", area)
     with ThreadPoolExecutor(WORKERS) as pool:
         sweeps = dict(zip(CODES, pool.map(sweep, CODES)))
         points = [(area, code) for area in AREAS for code in (24, 32, 40)]

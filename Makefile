@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo magic reach test pytest signoff clean
+.PHONY: all netlists demo magic reach crossings test pytest signoff clean
 
 all: netlists
 
@@ -26,6 +26,10 @@ magic: netlists
 # trims parts 86 mV either side of the magic voltage at each corner's process
 reach: netlists
 	$(PYTHON) scripts/reach.py
+
+# the blocks' shortest benches once at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
 
 test: pytest signoff
 

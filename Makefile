@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo magic test pytest signoff clean
+.PHONY: all netlists layout demo magic test pytest signoff clean
 
 all: netlists
 
@@ -15,6 +16,10 @@ spice/bg_trim_switches.spice: spice/bg_trim_switches.py
 
 benches/loop_top.spice: benches/loop_top.py spice/anira.spice
 	$(PYTHON) $<
+
+# bg_core's GDS, and the picture in doc/; needs the klayout module and the IHP kit
+layout:
+	$(PYTHON_EXE) layout/bg_core.py
 
 demo: netlists
 	$(PYTHON) scripts/demo.py

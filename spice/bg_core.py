@@ -59,10 +59,6 @@ def netlist():
     btrims = ["bb_t0", *(f"bb_t{index}" for index in range(1, BASE_TRIMS)), "vb"]
     lines += chain("BT_", btrims, SHORT)
 
-    lines += ["", "* WIRE LOADS"]
-    for net, femto in (("vtop", 20), ("va", 15), ("vb", 15), ("vq", 10)):
-        lines.append(f"Cw_{net} {net} vssa {femto}f")
-    lines += [f"Cw_{tap} {tap} vssa 1f" for tap in taps]
     lines += [".ends bg_core", ""]
     return "\n".join(lines)
 

@@ -25,7 +25,7 @@ PNG = ROOT / "doc" / "bg_core_layout.png"
 # RULES AND PITCHES (um)
 PITCH = 3.0             # poly gap 1 um clears SalBlock space 0.42 and pSD space 0.31
 BAR = (0.13, 0.43)      # rppd contact bar, beyond each end of the body
-TRACK = 0.8             # Metal2 0.4 wide, 0.4 apart: clear of the 0.24 wide-line space
+TRACK = 0.8             # Metal2 0.4 wide and 0.4 apart, above the 0.24 wide-line space
 WIRE = 0.4
 VIA = 0.19
 TIE_WIDTH = 1.0
@@ -89,8 +89,8 @@ def tie(x, y, width, height):
 
 
 # RESISTOR CHAINS
-# A chain is a list of (position, row) in series order with its node names; each unit flips side,
-# so a link lands in the channel on the side where both neighbours meet.
+# Each chain lists its units in series order with its nodes. Every unit turns the chain over, so each
+# link lands in the channel where the two neighbours meet.
 long_size = sizes(netlist.LONG)
 short_size = sizes(netlist.SHORT)
 LONG_L = microns(long_size["l"])
@@ -118,7 +118,7 @@ def nodes(start, prefix, count, end):
     return [start, *(f"{prefix}{index}" for index in range(1, count)), end]
 
 
-# long row: R1 at the centre, the other chains spread outward and mirrored
+# long row, mirrored about R1 at the centre
 half = spread({"b": netlist.R2B_UNITS // 2, "low": netlist.BASE_UNITS // 2, "up": netlist.TOP_UNITS // 2})
 long_order = ["dummy", *mirrored(half + ["r1"] * (netlist.R1_UNITS // 2)), "dummy"]
 # vtop enters the upper R2A units from the left, so their nodes run from vtop down to tap63
@@ -129,7 +129,7 @@ long_nodes = {
     "b": nodes("vtop", "bb", netlist.R2B_UNITS, "bb_t0"),
 }
 
-# short rows: the trims of R2A and R2B at the right of the upper row, the tap run folded back below it
+# short rows, with the R2A and R2B trims at the right of the upper row and the tap run folded back below
 tap_units = netlist.TAPS - 1
 trim_count = 2 * netlist.BASE_TRIMS
 upper_taps = (tap_units - trim_count) // 2
@@ -151,7 +151,7 @@ for name, node_list in (("at", nodes("ab_t0", "ab_t", netlist.BASE_TRIMS, "tap0"
 chains.append(([(index, "upper") for index in range(upper_taps, 0, -1)], taps[:upper_taps + 1], "top"))
 chains.append(([(index, "lower") for index in range(1, lower_taps + 1)], taps[upper_taps:], "top"))
 
-# terminal nets of every unit: terminals[(row, position)] = {"top": net, "bottom": net}
+# nets at the top and bottom of every unit
 terminals = {}
 for positions, node_list, side in chains:
     assert len(node_list) == len(positions) + 1
@@ -274,8 +274,8 @@ for (name, net), (track, low, high) in tracks.items():
         labelled.add(net)
 
 # TRANSISTOR ARRAY
-# Q1 at the centre, the eight Q2 around it, dummies on the outer ring; row 2 carries va on Metal3
-# at the height of its track in the middle channel.
+# Q1 sits at the centre with the eight Q2 around it and the dummies on the outer ring. The array is
+# placed so that va leaves Q1 on Metal3 at the height of its track in the middle channel.
 # The fixed cell is copied because the kit's npn13G2 PCell draws GDS that the DRC deck refuses.
 kit = db.Layout()
 kit.read(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
@@ -298,13 +298,14 @@ for row_index, cell_y in enumerate(row_y):
         if ring:
             rect(METAL1, cell_x - 0.975, cell_y - 1.26, cell_x + 0.975, cell_y + 1.25)
             continue
+        # collector to base, clear of the emitter
         rect(METAL1, cell_x + 0.6, cell_y - 1.26, cell_x + 0.925, cell_y + 1.25)
         stack_y = cell_y + (NPN_BASE if (row_index, column) == (2, 2) else NPN_COLLECTOR)
         rect(METAL1, cell_x + 0.6, stack_y - WIRE / 2, cell_x + NPN_STACK + WIRE / 2, stack_y + WIRE / 2)
         via1(cell_x + NPN_STACK, stack_y)
         via2(cell_x + NPN_STACK, stack_y)
 
-# vq on Metal3: a spine down the first column, a track over each inner row
+# vq on Metal3, a spine in the first column and a track over each inner row
 spine_x = column_x[0] + NPN_STACK
 for row_index in (1, 2, 3):
     wire_y = row_y[row_index] + NPN_COLLECTOR

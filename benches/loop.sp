@@ -35,7 +35,8 @@ Ii 0 vtop_core dc 0 ac 0
 
 * The operating point near -40 C can fail without a hint.
 .nodeset v(vtop_core)=1.25 v(vtop_amp)=1.25 v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.vg)={vdd-0.9}
-.nodeset v(xdut.tail)={vdd-1.1} v(xdut.vpb)={vdd-1.35} v(xdut.vnc)=1.4 v(xdut.xbias.vnb)=0.8 v(xdut.xbias.vpc)={vdd-1.35}
+.nodeset v(xdut.tail)=1.4 v(xdut.vpb)={vdd-0.9} v(xdut.vnc)=1.4 v(xdut.xbias.vnb)=0.9 v(xdut.vpc)={vdd-1.3}
+.nodeset v(xdut.xbias.vcn)=1.5 v(xdut.xbias.cx)=0.7
 
 .option method=gear reltol=1e-4
 
@@ -47,11 +48,11 @@ op
 let offset = abs(v(xdut.va) - v(xdut.vb))
 set offset = "$&offset"
 
-ac dec 40 10 1g
+ac dec 20 10m 1g
 set voltage_run = $curplot
 alter Vi acmag=0
 alter Ii acmag=1
-ac dec 40 10 1g
+ac dec 20 10m 1g
 set current_run = $curplot
 
 * LOOP GAIN
@@ -66,15 +67,20 @@ let rr = -1/(1 - 1/tian)
 let rr_db = db(rr)
 
 * PHASE MARGIN
-* The margin is taken from the principal phase at the crossing, not unwrapped from DC. At ff the
-* bias block's own loop through VG leaves rr negative at DC although the closed loop settles,
-* so the DC sign proves nothing. Reversing the loop sign moves the margin by 180 deg, so a wrong
-* sign cannot pass.
+* The margin is taken from the principal phase at the crossing, and a reversed loop sign moves it by
+* 180 deg, so a wrong sign cannot pass.
 let margin = 180 + 180*ph(rr)/pi
 let margin = margin - 360*(margin gt 180)
+
+* LOW-FREQUENCY PHASE
+* A loop that regenerates inside the bias leaves a right-half-plane pole and turns the sign of rr at
+* DC, which puts the phase at 10 mHz near 180 deg instead of near 0.
+let lf_phase_deg = abs(180*ph(rr[0])/pi)
 if $offset < 5m
   meas ac ugb_hz when rr_db=0 fall=1
   meas ac pm_deg find margin when rr_db=0 fall=1
+  let ugb_khz = ugb_hz / 1e3
+  print ugb_khz lf_phase_deg
 else
   echo not regulating: VA - VB is $offset V
 end

@@ -15,9 +15,9 @@ Xcore vtop va vb
 + tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47
 + tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + VSSA bg_core
-* VA is the non-inverting input: it rises faster than VB with VTOP
-Xamp VDDA VSSA va vb tail vpb vnc vg vtop bg_amp
-Xbias VDDA VSSA vg tail vpb vnc bg_bias
+* VB takes about 0.13 of a VTOP change and VA about 0.05, so VB goes to the inverting input
+Xamp VDDA VSSA va vb tail vpb vpc vnc vg vtop bg_amp
+Xbias VDDA VSSA va tail vpb vpc vnc bg_bias
 Xstart VDDA VSSA vg bg_startup
 
 * TRIM INPUTS
@@ -95,5 +95,8 @@ Cw_cselb5 cselb5 VSSA 10f
 Cw_cselb6 cselb6 VSSA 10f
 Cw_cselb7 cselb7 VSSA 10f
 Cw_tail tail VSSA 10f
+Cw_vpb vpb VSSA 10f
+Cw_vpc vpc VSSA 10f
+Cw_vnc vnc VSSA 10f
 Cw_vg vg VSSA 15f
 .ends anira

@@ -14,6 +14,9 @@ XMin kick sense vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * PULL-DOWN ON VG
 XMk vg kick vssa vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Below about 1.7 V at ss and -40 C the amplifier has no headroom and the pull-down takes turns with
+* the core. The 0.6 pF turns those turns into a slow wave, on which the solver no longer stalls.
+XCk kick vssa cap_cmim w=20u l=20u
 
 * WIRE LOADS
 Cw_sense sense vssa 3f

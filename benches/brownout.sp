@@ -1,0 +1,33 @@
+Anira recovery from a supply brown-out
+.include ../spice/anira.spice
+.param code=32
+.include macro.spice
+.include nodeset.spice
+
+* SUPPLY
+* VDDA falls to 1.5 V over 1 us at 20 us, stays there for 20 us and is back at 42 us.
+Vsupply supply 0 pwl(0 {vdd} 20u {vdd} 21u 1.5 41u 1.5 42u {vdd})
+Rsupply supply VDDA 10
+
+.control
+save v(VREF)
+tran 20n 200u
+
+* SETTLED REFERENCE
+meas tran vref_early avg v(VREF) from=10u to=15u
+meas tran before avg v(VREF) from=15u to=20u
+meas tran after find v(VREF) at=200u
+let drift = abs(before - vref_early) / before
+
+* RETURN
+let deviation = abs(v(VREF) - before) / before
+meas tran last_out when deviation=1e-3 cross=last
+let recovery_us = (last_out - 42u) * 1e6
+* The last crossing is the return only if VREF was settled before the dip and ends inside the band.
+if drift < 1e-4 and abs(after - before) / before < 1e-3
+  print recovery_us
+else
+  echo VREF was not settled before the dip or has not come back within 0.1 % by 200 us
+end
+.endc
+.end

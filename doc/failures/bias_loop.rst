@@ -5,6 +5,8 @@ Bias loop through VG
 over at 37 kHz with 87 to 92 deg of margin. Its return ratio, broken at VTOP, had a right-half-plane
 pole near 26 Hz at fast and code 0 (phase -159 deg at 10 Hz, -105 deg at 100 Hz), and a
 left-half-plane pole near 6 Hz at tt and 13 Hz at slow. Start-up settled in 50 to 57 us.
+The loop deck's phase of the return ratio at 10 mHz, run on that circuit, reads 180.0 deg at fast
+and code 0 and 0.09 deg at tt.
 
 Cause
 -----

@@ -10,8 +10,8 @@ XMcn vpb vcn cx vssa sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XCx cx vssa cap_cmim w=11.5u l=11.5u
 
 * COLLECTOR CLAMP
-* two NMOS diodes from a weak pull-up: the collector sits within 0.1 V of VA, far under the
-* npn13G2's 1.4 V, in every state of VDDA
+* two NMOS diodes from a weak pull-up: the collector sits within 0.03 V of VA when the core runs
+* and stays near 1 V or less during start-up, under the npn13G2's 1.4 V
 XMw vcn vssa vdda vdda sg13_hv_pmos w=0.45u l=100u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMd1 vcn vcn cd vssa sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd2 cd cd vssa vssa sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -62,7 +62,7 @@ last column names the run in this project that covers it.
      - minor
      - A VDDD-absent detector in each shifter pulls the strapped side low, so the switches close
        code 32.
-     - VDDA ramp with VDDD held at 0 V, run outside CI (VREF ends on tap 32)
+     - ``vddd_late`` in ``make crossings``, outside CI (VREF on tap 32 until VDDD comes up)
    * - No run wrote a code with VDDA at 3.6 V and VDDD at 1.08 V at ss and -40 C, where the
        shifters are weakest, and the DC trim bench has no latch history.
      - risks a row
@@ -72,8 +72,10 @@ last column names the run in this project that covers it.
    * - Drift is judged only on the schematic, while the specification asks for it on the
        extracted core.
      - risks a row
-     - The drawn core's configuration must hold the drift row as well as PSRR.
-     - not built yet; listed as pending
+     - The core is drawn, and the models configuration gives it its layout, so every row there,
+       drift included, runs on the extracted core.
+     - ``drift`` and ``drift_mismatch`` on the extracted core; ``psrr_dc`` in the drawn core's own
+       configuration
    * - The start-up row takes the lowest end value, so a run that ends high goes unseen.
      - risks a row
      - The three end values must agree within 0.1 %.
@@ -84,3 +86,49 @@ last column names the run in this project that covers it.
      - The recovery is simulated, and its time and the source resistance are stated with the
        pins.
      - ``recovery`` at codes 0, 32 and 63, every corner
+
+Review of the first circuit
+---------------------------
+
+The landed netlists and benches were then read and simulated at the corners and at the crossings
+of the specification's ranges. Each case below held for the first circuit, and the fix is in the
+present one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - ff with bcs passives, 125 C, VDDA 2.7 V, code 63: PSRR at DC 54.97 dB, and 53.7 to 55.8 dB
+       over 20 mismatch samples. M7's source-drain voltage followed VDDA while M8's was pinned,
+       and the 1 um cascodes capped the first stage's gain.
+     - blocks a row at a crossing
+     - Cascoded 20u/20u top sources, 4 um NMOS cascodes and a 20u/50u mirror. The crossing reads
+       86.0 dB at code 63.
+     - ``psrr_crossing`` and ``psrr_crossing_mismatch`` (20 samples), fast with VDDA 2.7 V
+   * - At fast the return ratio broken at VTOP had a right-half-plane pole near 26 Hz, because the
+       bias block's mirrors of VG formed an inner loop with gain above one. The crossover sat near
+       35 kHz.
+     - risks a row
+     - The bias is a copy of Q1's current, taken by an npn13G2 with its base on VA, so no path
+       runs from VG into the bias. Cc 0.9 pF and Cs 4.4 pF give a crossover of 222 to 384 kHz.
+     - ``loop_low_frequency_phase`` and ``loop_crossover`` at codes 0 and 63, every corner;
+       ``brownout`` (VDDA at 1.5 V for 20 us), every corner
+   * - The step followed V0, so the trim reached only 69 mV above the reset code, and a part whose
+       prediction was code 64 aborted although code 63 was within 1.4 mV.
+     - risks yield
+     - A 3.5 mV step (6.5 um tap units), and a prediction clamped to 0 to 63 whose read-back
+       decides.
+     - trim tests at 85 mV on both sides and beyond; ``make reach`` at every corner
+   * - The top netlist's comment said VA rises faster than VB with VTOP. VB's share is the larger.
+     - minor
+     - Comment corrected.
+     - none needed
+   * - The blocks had been run at the crossings only for the trim path.
+     - risks a row
+     - Each block's shortest bench runs at ss cold with 3.6 V, ff hot with 2.7 V, ss with bcs and
+       ff with wcs passives at both supplies, and with VDDD held at 0 V through the ramp.
+     - ``make crossings``; the results are in the crossing notes

@@ -24,10 +24,55 @@ any of these cases:
 - V1 misses its prediction, V0 + (code - 32) s, by more than 1.5 steps;
 - the last reading is still more than half a step plus 0.5 mV from Vmagic.
 
+Reach
+-----
+
 The step is near 3.5 mV. It shrinks with V0, because a low V0 comes from a large Q1 and so from a
-small PTAT current, and the 31 codes above the reset code reach 31 s0 (1 - 0.085 / D), or 86 mV,
-for a part that reads 85 mV low. V0 spreads by about 19 mV sigma over mismatch, so the reach holds
-4.5 sigma on either side.
+small PTAT current. The 31 codes above the reset code then reach 31 s0 (1 - 0.085 / D), which is
+86.7 mV with the calibration below, for a part that reads 85 mV low. V0 spreads by about 19 mV
+sigma over mismatch, so the reach holds 4.5 sigma on either side.
+
+``make reach`` trims, at each corner's process and at the trim conditions, two parts whose Q1 area
+puts V0 about 86.5 mV below and above Vmagic. On commit b5493e6 every part trimmed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V0 - Vmagic
+     - Q1 area
+     - Code
+     - Error
+   * - tt
+     - -86.49 mV
+     - 1.513
+     - 63
+     - +0.41 mV
+   * - tt
+     - +86.49 mV
+     - 0.647
+     - 12
+     - +1.67 mV
+   * - slow
+     - -86.49 mV
+     - 1.555
+     - 63
+     - -1.14 mV
+   * - slow
+     - +86.50 mV
+     - 0.666
+     - 11
+     - -1.42 mV
+   * - fast
+     - -86.49 mV
+     - 1.486
+     - 62
+     - -1.37 mV
+   * - fast
+     - +86.42 mV
+     - 0.636
+     - 12
+     - +0.84 mV
 
 Calibration
 -----------
@@ -36,8 +81,9 @@ Vmagic, s0 and D are in ``anira/magic.py``, which ``make magic`` writes from the
 sweep covers codes 24 to 40 from -40 to 125 C at 3.3 V. Vmagic is VREF at 27 C on the code, found
 by interpolation, where the fitted slope is zero. s0 is the mean step at 27 C. D comes from three
 readings at codes 24, 32 and 40 with Q1's emitter area at 0.9, 1.0 and 1.1 times its drawn size,
-which is how the kit's mismatch moves it.
+which is how the kit's mismatch moves it. The present calibration is Vmagic = 1.04345 V,
+s0 = 3.5025 mV and D = 0.4211 V.
 
 The settling time after a write is set by the 10 pF on a tap of about 50 kohm and by the loop.
-VREF is within 0.1 mV of its tap about 2.3 us after a write, so a tester that waits 10 us reads
-a settled value.
+The trim-write bench reads VREF within 3 uV of its tap 9.9 us after each write at every corner, so
+a tester that waits 10 us reads a settled value.

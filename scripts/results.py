@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ["anira", "anira_core"]
+NETLIST = {"layout": "extracted core", "schematic": "schematic", "model": "model"}
+
+
+def specs(config):
+    """Every [[spec]] of a configuration and the files it includes, by name."""
+    found, path = {}, ROOT / "signoff" / f"{config}.toml"
+    while path:
+        data = tomllib.loads(path.read_text())
+        for spec in data.get("spec", []):
+            found[spec["name"]] = spec
+        path = ROOT / data["include"] if "include" in data else None
+    return found
+
+
+def typical(spec, values):
+    """The worst value at tt, in the row's own direction."""
+    if not values:
+        return None
+    if "min" in spec and "max" in spec:
+        middle = (spec["min"] + spec["max"]) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    return min(values) if "min" in spec else max(values)
+
+
+def table(config):
+    folder = ROOT / "build" / "signoff" / config / "spec"
+    rows = {}
+    with open(folder / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], []).append(record)
+    by_about = {spec.get("about", name): (name, spec) for name, spec in specs(config).items()}
+    lines = []
+    for line in (folder / "table.md").read_text().splitlines()[2:]:
+        about, limit, worst, unit, where, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
+        name, spec = by_about[about]
+        records = rows.get(name, [])
+        tt = typical(spec, [float(record["value"]) for record in records if record["where"].split()[0] == "tt"])
+        netlists = sorted({NETLIST.get(record["netlist"], record["netlist"]) for record in records})
+        lines.append(f"| {about} | {limit} {unit} | {'' if tt is None else f'{tt:.4g}'} | {worst} | {where} "
+                     f"| {', '.join(netlists)} | {status} |")
+    return lines
+
+
+def main():
+    configs = sys.argv[1:] or CONFIGS
+    print("| Figure | Limit | Typical | Worst | Where | Netlist | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for config in configs:
+        print("\n".join(table(config)))
+
+
+if __name__ == "__main__":
+    main()

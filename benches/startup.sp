@@ -14,7 +14,8 @@ Rsupply supply VDDA 10
 save v(VREF) v(xdut.va) v(xdut.xcore.vq) v(xdut.xbias.cx)
 
 * 10 US RAMP
-tran 0.1u 200u uic
+* a 20 ns step ceiling: with larger steps Q1 stops the run near VDDA = 0.85 V at ss with bcs passives
+tran 0.1u 200u 0 20n uic
 meas tran end_ramp find v(VREF) at=200u
 meas tran va_ramp max v(xdut.va) from=0 to=200u
 meas tran vq_ramp max v(xdut.xcore.vq) from=0 to=200u

@@ -37,7 +37,8 @@ Vcode code_level 0 {code}
 .control
 save v(VREF) v(xdut.tap0) v(xdut.tap32) v(xdut.tap63) v(code_level) i(Vdd)
 * from 0 V, as the supplies come up; no operating point
-tran 0.1u 250u uic
+* a 20 ns step ceiling: with larger steps Q1 stops the run in the ramp at slow and when VDDD rises at fast
+tran 0.1u 250u 0 20n uic
 
 * VDDD ABSENT
 * the shifters rest at the reset code, so VREF sits on tap 32 and the decoders draw no crowbar current

@@ -28,7 +28,7 @@ LATE = [("VDDD late, tt", "tt", []), ("VDDD late, slow", "slow", []), ("VDDD lat
 
 
 def command(corner, at, benches, coded, out):
-    words = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(out), "-j", "1"]
+    words = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "--out", str(out), "-j", "1"]
     for value in at + (["code=0,63"] if coded else []):
         words += ["--at", value]
     return words
@@ -43,13 +43,16 @@ def run(job):
 
 
 def main():
+    wanted = set(sys.argv[1:]) or set(CODED + PLAIN + ["vddd_late"])
     jobs = []
     for index, (title, corner, at) in enumerate(CASES):
         for group, benches in (("coded", CODED), ("plain", PLAIN)):
             for bench in benches:
+                if bench not in wanted:
+                    continue
                 out = BUILD / f"case{index}_{bench}"
                 jobs.append((title, command(corner, at, [bench], group == "coded", out), out.with_suffix(".log")))
-    for index, (title, corner, at) in enumerate(LATE):
+    for index, (title, corner, at) in enumerate(LATE if "vddd_late" in wanted else []):
         out = BUILD / f"late{index}"
         jobs.append((title, command(corner, at, ["vddd_late"], True, out), out.with_suffix(".log")))
 

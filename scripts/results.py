@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["anira", "anira_core"]
-NETLIST = {"layout": "extracted core", "schematic": "schematic", "model": "model"}
+RUNS = [ROOT / "build" / "signoff" / "anira", ROOT / "build" / "signoff" / "anira_core"]
 
 
 def specs(config):
@@ -30,31 +30,34 @@ def typical(spec, values):
     return min(values) if "min" in spec else max(values)
 
 
-def table(config):
-    folder = ROOT / "build" / "signoff" / config / "spec"
+def table(run):
+    """The rows of one sign-off run, from its folder under build/signoff."""
+    config = json.loads((run / "report.json").read_text())["name"]
+    folder = run / "spec"
     rows = {}
     with open(folder / "values.csv") as handle:
         for record in csv.DictReader(handle):
             rows.setdefault(record["row"], []).append(record)
     by_about = {spec.get("about", name): (name, spec) for name, spec in specs(config).items()}
+    # signoff names a block's netlist after the extraction, and after the schematic otherwise
+    core = "extracted" if (run / "netlists" / "bg_core.spice").exists() else "schematic"
     lines = []
     for line in (folder / "table.md").read_text().splitlines()[2:]:
         about, limit, worst, unit, where, _, _, status = [cell.strip() for cell in line.strip("|").split("|")]
         name, spec = by_about[about]
         records = rows.get(name, [])
         tt = typical(spec, [float(record["value"]) for record in records if record["where"].split()[0] == "tt"])
-        netlists = sorted({NETLIST.get(record["netlist"], record["netlist"]) for record in records})
         lines.append(f"| {about} | {limit} {unit} | {'' if tt is None else f'{tt:.4g}'} | {worst} | {where} "
-                     f"| {', '.join(netlists)} | {status} |")
+                     f"| {core if records else ''} | {status.replace(' on the schematic', '')} |")
     return lines
 
 
 def main():
-    configs = sys.argv[1:] or CONFIGS
-    print("| Figure | Limit | Typical | Worst | Where | Netlist | Status |")
+    runs = [Path(folder) for folder in sys.argv[1:]] or RUNS
+    print("| Figure | Limit | Typical | Worst | Where | Core | Status |")
     print("|---|---|---|---|---|---|---|")
-    for config in configs:
-        print("\n".join(table(config)))
+    for run in runs:
+        print("\n".join(table(run)))
 
 
 if __name__ == "__main__":

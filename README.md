@@ -4,15 +4,18 @@ Anira is a trimmed bandgap reference macro on IHP SG13G2. It sets the full scale
 microcontroller's on-chip ADC from the analog supply (VDDA, 2.7 to 3.6 V), and holds its output
 within 40 ppm/C from -40 to 125 C after a single trim at 27 C. The core is a self-biased Kuijk cell.
 Two branches of diode-connected npn13G2 at an 8:1 emitter ratio are servoed through rppd resistors
-by a two-stage Miller-compensated amplifier. VREF is taken from one of 64 taps on the Q1 branch's
-resistor, selected by a 6-bit trim code through switches that carry no current.
+by a two-stage Miller-compensated amplifier. The amplifier's bias is a copy of Q1's PTAT current,
+taken by an npn13G2 whose base sits on Q1's diode, so no bias path runs back from the amplifier's
+output. VREF is taken from one of 64 taps on the Q1 branch's resistor, selected by a 6-bit trim
+code through switches that carry no current.
 
 With the kit's npn13G2 model, the voltage at which the temperature slope is flat (the magic
-voltage) is 1.042 V, not the 1.2 V of the class name. The production trim brings every part to it.
+voltage) is 1.043 V, not the 1.2 V of the class name. The production trim brings every part to it.
 
 The whole macro is transistors on the kit's devices (sg13_hv MOS, npn13G2, rppd and cap_cmim, and
-sg13_lv MOS in the trim inputs). Nothing is drawn yet, so every figure below is from the schematic
-with estimated wire loads.
+sg13_lv MOS in the trim inputs). The core (bg_core, the npn13G2 array and the ratio resistors) is
+drawn, clean in the kit's DRC and matched by LVS, and its extraction stands in for its schematic in
+every simulation of the sign-off. The other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -21,12 +24,13 @@ with estimated wire loads.
    ┌──────────────┬──────────────────┐
    │              │                  │
  bg_startup     bg_bias            bg_amp
- pulls VG low   mirrors VG into    PMOS pair, folded cascode,
- until Mout     the tail, vpb      Cc + Rz to VTOP, Cs to VDDA
- conducts       and vnc            Mout ─────────────────────► VTOP
-   │              │                  ▲ VA          ▲ VB         │
-   └──── VG ──────┴──── VG ──────────┤             │            │
-                                  bg_core: R2A with 64 taps ────┤
+ pulls VG low   copies Q1's        PMOS pair, cascoded top sources,
+ until Mout     current into the   folded cascode, Cc + Rz to VTOP,
+ conducts       tail, vpb, vpc     Cs to VDDA
+   │            and vnc            Mout ─────────────────────► VTOP
+   │              ▲ VA               ▲ VA          ▲ VB         │
+   └──── VG ──────┼──────────────────┤             │            │
+                  └───────────── bg_core: R2A with 64 taps ─────┤
                                            and Q1 (1 unit)      │
                                            R2B, R1 and Q2 (8 units)
 
@@ -38,61 +42,92 @@ with estimated wire loads.
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| VDDA | supply | 2.7 to 3.6 V | analog supply, 15.6 uA at 3.3 V and 27 C |
+| VDDA | supply | 2.7 to 3.6 V | analog supply, 22.0 uA at 3.3 V and 27 C |
 | VSSA | ground | 0 V | analog ground and substrate |
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim inputs; may come up after VDDA |
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
-| VREF | output | 0.92 to 1.15 V over the code range, 1.042 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
+| VREF | output | 0.88 to 1.18 V over the code range and corners, 1.043 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
-VREF has a source resistance of 33 to 61 kohm, depending on code and corner (36, 50 and 55 kohm at
+VREF has a source resistance of 34 to 63 kohm, depending on code and corner (36, 55 and 57 kohm at
 codes 63, 32 and 0 at 27 C). After an emptied 10 pF array is put back beside the 10 pF load, VREF
-first drops by about half and then returns within 0.1 % in 30 us at the worst corner and code. The
+first drops by about half and then returns within 0.1 % in 20 us at the worst corner and code. The
 limit that the project holds it to is 35 us. A converter that samples VREF more often needs a
 buffer or a reservoir capacitor of its own.
 
 ## Results
 
-Every figure is from the schematic, from `signoff run signoff/anira.toml` on commit 737f340
-(SIGNOFF OPEN). The worst value over the
-corners tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C) and fast (ff, 3.6 V, 125 C) is given, at codes 0
-and 63 where the code matters.
+Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF OPEN) and `signoff run
+signoff/anira_core.toml` (SIGNOFF PASS) on commit dc2a604, tabled from their runs by
+`scripts/results.py`. In every row the core is its extracted layout, and the other blocks are
+schematics with estimated wire loads. Typical is the worst value at tt (3.3 V, 27 C) over the codes
+and samples that the row runs. Worst is taken over tt, slow (ss, wcs passives, 2.7 V, -40 C) and
+fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 
-| Figure | Specification's limit | Worst | Where | Source |
-|---|---|---|---|---|
-| trimmed VREF less the magic voltage | within 3 mV | -1.30 mV | tt | schematic |
-| the same, 20 mismatch samples at each corner | within 3 mV | -1.34 mV | fast, sample 20 | schematic |
-| VREF at the reset code less the magic voltage, typical | within 10 mV | -1.30 mV | tt | schematic |
-| the same, at the corners | within 40 mV | -5.07 mV | fast | schematic |
-| box-method drift after trim, -40 to 125 C | 40 ppm/C | 10.8 ppm/C | slow | schematic |
-| the same, 20 mismatch samples (stretch) | 60 ppm/C | 20.5 ppm/C | tt, sample 2 | schematic |
-| PSRR at DC | at least 55 dB | 57.3 dB | fast, code 63 | schematic |
-| VREF deviation under 100 mV, 20 MHz supply ripple | 10 mV | 2.36 mV | fast, code 63 | schematic |
-| supply current | 40 uA | 15.6 uA | tt | schematic |
-| loop phase margin into 10 pF | at least 50 deg | 86.5 deg (crossover 33 to 38 kHz) | slow, code 63 | schematic |
-| start-up settling within 0.1 % from a 10 us ramp | 100 us | 56.7 us | slow, code 0 | schematic |
-| lowest VREF at the end of the three start-up runs | 0.8 to 1.4 V | 0.921 V | fast, code 0 | schematic |
-| largest npn13G2 collector-emitter voltage | 1.4 V | 0.784 V | slow, code 0 | schematic |
-| amplifier input offset, sigma of 30 samples | 0.5 mV | 0.269 mV | tt | schematic |
-| output noise, 10 Hz to 100 kHz, estimated from .noise (stretch) | 150 uV | 115 uV | fast | schematic |
+| Figure | Limit | Typical | Worst | Where | Core | Status |
+|---|---|---|---|---|---|---|
+| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | 1.457 | 1.4573 | tt | extracted | met |
+| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.951 | 1.9512 | tt sample 13 | extracted | met |
+| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | -2.043 | -2.043 | tt | extracted | met |
+| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | -2.043 | -5.7672 | fast | extracted | met |
+| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 10.97 | 11.199 | fast | extracted | met |
+| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 19.51 | 19.511 | tt sample 3 | extracted | met (stretch) |
+| PSRR at DC | at least 55 dB | 81.62 | 71.541 | fast code=63 | extracted | met |
+| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 2.234 | 2.2342 | tt code=63 | extracted | met |
+| supply current, from a transient | at most 40 uA | 22 | 22 | tt | extracted | met |
+| loop phase margin into 10 pF | at least 50 deg | 71.92 | 66.116 | fast code=0 | extracted | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 29.86 | 32.822 | slow code=0 | extracted | met |
+| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9294 | 0.88375 | fast code=0 | extracted | met |
+| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9154 | 0.93696 | slow code=63 | extracted | met |
+| error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.36502 | tt, sigma of 30 samples | extracted | met |
+| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 101.3 | 116.71 | fast | extracted | met (stretch) |
+| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV |  |  |  |  | not measured |
+| self-checking bench failures | at most 0  |  |  |  |  | not measured |
+| outputs unknown after reset | at most 0  |  |  |  |  | not measured |
+| routing violations of the trim logic | at most 0  |  |  |  |  | not measured |
+| setup slack at the slow corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
+| setup slack at the fast corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
+| hold slack at the slow corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
+| hold slack at the fast corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
+| spread of the end values of the three start-up runs, so that no run may end on a wrong level | at most 0.1 % | 0 | 0 | tt code=0 | extracted | met |
+| VREF less the selected tap after the powered macro is written 32, 0, 63 and 32 | at most 1 mV | 0.002013 | 0.0029077 | fast | extracted | met |
+| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.0014854 | slow vdd=3.6 | extracted | met |
+| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 16.83 | 19.707 | slow code=0 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 86.006 | fast code=63 vdd=2.7 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 84.923 | fast code=63 vdd=2.7 sample 10 | extracted | met |
+| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 0.1548 | 0.98412 | slow code=63 | extracted | met |
+| crossover of the return ratio into 10 pF | at least 200 kHz | 265.5 | 221.72 | slow code=63 | extracted | met |
+| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 10.37 | 11.511 | fast code=0 | extracted | met |
+| PSRR at DC, on the extracted core | at least 55 dB | 81.62 | 71.541 | fast code=63 | extracted | met |
 
-The project adds rows of its own. The end values of the three start-up runs agree to the printed
-precision at every corner and code.
-After writes of 32, 0, 63 and 32 to the powered macro, VREF sits within 8 uV of the selected
-tap, and within 3.3 uV at ss and -40 C with VDDA at 3.6 V and VDDD at 1.08 V. The recovery from the
-converter's charge is given with the pins.
+The rows from the end-value spread of the start-up runs onward, and the last row, are the
+project's own. The last is the drawn core's own configuration, which also passed DRC (no
+violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak
+centred on the supply, with 1 ns edges. The Verilog-A model, the trim register and its flow are not
+built yet, so their rows are not measured and stand, with every other open item, in
+`signoff/pending`.
 
-The ripple is a square wave of 100 mV peak to peak centred on the supply, with 1 ns edges. The
-Verilog-A model, the trim register and the drawn core are not built yet, so their rows are not
-measured.
-
-Open items, and every row that is not met yet, are listed in `signoff/pending`.
 
 ## Trim
 
 The part is trimmed at 27 C, with VDDA at 3.3 V and 10 pF on VREF, by `anira.trim.trim`. The
 procedure reads VREF at code 32 and predicts a code with a step scaled by that reading. It then
-reads again and corrects by at most one step. Its calibration (Vmagic, step and D) is written by
-`make magic` into `anira/magic.py`. The steps and the failure cases are described in `doc/trim.rst`.
+reads again and corrects by at most one step, and a predicted code past either end is clamped to
+it. The step is 3.50 mV, so the trim reaches 86 mV on either side of the magic voltage, about 4.5
+sigma of the reset code's spread over mismatch. Its calibration (Vmagic, step and D) is written by
+`make magic` into `anira/magic.py`. The steps, the failure cases and the reach at each corner are
+described in the note "Production trim" under `doc/`.
+
+## Layout
+
+The core is drawn by `layout/bg_core.py`, which places the kit's cells and PCells and draws the
+wires, and takes its unit counts and sizes from the netlist generator `spice/bg_core.py`. The
+5 x 5 npn13G2 array has Q1 at the centre, the eight Q2 around it and 16 dummies on the outer ring,
+inside a substrate ring. The rppd units are 2 um wide. R1, R2A and R2B share one row of 53 um
+units, placed symmetrically about R1, and the 6.5 um trim units fill two rows of their own, with a
+dummy at each end of every row. The core measures 156.9 x 81.0 um (12,708 um2, `bg_core.area_um2`
+from LVS).
+
+![bg_core layout](doc/bg_core_layout.png)
 
 ## Use
 
@@ -104,7 +139,13 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 
     make test
 
-`make magic` reruns the typical sweep, about a minute on four cores.
+`make layout` draws the core into `build/layout/bg_core.gds` and the picture in `doc/`, and
+`.ci/run` runs it before the tests. Three longer runs stay outside CI:
+
+- `make magic` reruns the typical sweep, some minutes on four cores.
+- `make reach` trims parts 86 mV either side of the magic voltage at each corner's process.
+- `make crossings` runs each block's shortest bench once at the crossings of the specification's
+  ranges, about half an hour on five cores. Its results are in the note "Crossings" under `doc/`.
 
 ## Requirements
 
@@ -113,6 +154,8 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 - ngspice 45 with the OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with numpy and pytest. The specification allows scipy as well, but nothing here imports
   it.
+- KLayout's Python module with the kit's PCells, for the layout. `$PYTHON_EXE` on this machine
+  carries it.
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -122,8 +165,9 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 |---|---|
 | `spice/` | one subcircuit a block, and the top `anira.spice`; `bg_core` and `bg_trim_switches` are typed out by the scripts beside them |
 | `benches/` | ngspice decks and the trim and drift command benches |
+| `layout/` | the core's layout script |
 | `anira/` | trim procedure, measurements, ngspice runner and the generated calibration |
-| `scripts/` | typical sweep and demo |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `scripts/` | typical sweep, trim reach, crossing runs, results table and demo |
+| `signoff/` | sign-off configurations, locked limits, the crossing corners and the pending list |
 | `tests/` | pytest suite and the planted faults |
-| `doc/` | design review, trim procedure and failure notes |
+| `doc/` | design review, trim procedure, crossings, failure notes and the layout picture |

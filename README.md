@@ -48,8 +48,9 @@ every simulation of the sign-off. The other blocks are schematics with estimated
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
 | VREF | output | 0.88 to 1.18 V over the code range and corners, 1.043 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
-VREF has a source resistance of 34 to 63 kohm, depending on code and corner (36, 55 and 57 kohm at
-codes 63, 32 and 0 at 27 C). After an emptied 10 pF array is put back beside the 10 pF load, VREF
+The figures in this section are from the sign-off run named under Results. VREF has a source
+resistance of 34 to 63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0
+at 27 C). After an emptied 10 pF array is put back beside the 10 pF load, VREF
 first drops by about half and then returns within 0.1 % in 20 us at the worst corner and code. The
 limit that the project holds it to is 35 us. A converter that samples VREF more often needs a
 buffer or a reservoir capacitor of its own.

@@ -107,7 +107,7 @@ present one.
        and the 1 um cascodes capped the first stage's gain.
      - blocks a row at a crossing
      - Cascoded 20u/20u top sources, 4 um NMOS cascodes and a 20u/50u mirror. The crossing reads
-       86.0 dB at code 63 in the sign-off run on commit dc2a604.
+       86.0 dB at code 63 on the extracted core in the sign-off run on commit dc2a604.
      - ``psrr_crossing`` and ``psrr_crossing_mismatch`` (20 samples), fast with VDDA 2.7 V
    * - At fast the return ratio broken at VTOP had a right-half-plane pole near 26 Hz, because the
        bias block's mirrors of VG formed an inner loop with gain above one. The crossover sat near
@@ -115,7 +115,7 @@ present one.
      - risks a row
      - The bias is a copy of Q1's current, taken by an npn13G2 with its base on VA, so no path
        runs from VG into the bias. Cc 0.9 pF and Cs 4.4 pF give a crossover of 222 kHz or more
-       at every corner in the sign-off run on commit dc2a604.
+       at every corner on the extracted core in the sign-off run on commit dc2a604.
      - ``loop_low_frequency_phase`` and ``loop_crossover`` at codes 0 and 63, every corner;
        ``brownout`` (VDDA at 1.5 V for 20 us), every corner
    * - The step followed V0, so the trim reached only 69 mV above the reset code, and a part whose

@@ -33,7 +33,8 @@ small PTAT current. The 31 codes above the reset code then reach 31 s0 (1 - 0.08
 sigma over mismatch, so the reach holds 4.5 sigma on either side.
 
 ``make reach`` trims, at each corner's process and at the trim conditions, two parts whose Q1 area
-puts V0 about 86.5 mV below and above Vmagic. On commit b5493e6 every part trimmed:
+puts V0 about 86.5 mV below and above Vmagic. It simulates the blocks' schematics, the core's
+included. On commit b5493e6 every part trimmed:
 
 .. list-table::
    :header-rows: 1
@@ -85,5 +86,6 @@ which is how the kit's mismatch moves it. The present calibration is Vmagic = 1.
 s0 = 3.5025 mV and D = 0.4211 V.
 
 The settling time after a write is set by the 10 pF on a tap of about 50 kohm and by the loop.
-The trim-write bench reads VREF within 3 uV of its tap 9.9 us after each write at every corner, so
+The trim-write bench reads VREF within 3 uV of its tap 9.9 us after each write at every corner
+(sign-off run on commit dc2a604, extracted core), so
 a tester that waits 10 us reads a settled value.

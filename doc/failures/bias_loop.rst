@@ -1,7 +1,8 @@
 Bias loop through VG
 ====================
 
-``signoff sim signoff/anira.toml loop --corner fast --at code=0,63`` on the first circuit crossed
+``signoff sim signoff/anira.toml loop --corner fast --at code=0,63`` on the first circuit's
+schematic crossed
 over at 37 kHz with 87 to 92 deg of margin. Its return ratio, broken at VTOP, had a right-half-plane
 pole near 26 Hz at fast and code 0 (phase -159 deg at 10 Hz, -105 deg at 100 Hz), and a
 left-half-plane pole near 6 Hz at tt and 13 Hz at slow. Start-up settled in 50 to 57 us.
@@ -26,6 +27,6 @@ it. No path runs from VG into the bias. The collector is held near VA by an NMOS
 sits on two diodes, so it never sees more than about 1 V. Cc became 0.9 pF and Cs 4.4 pF, and the
 tail carries 4 uA.
 
-``signoff sim signoff/anira.toml loop`` then gave a crossover of 222 to 384 kHz with 66 to 79 deg of
+``signoff sim signoff/anira.toml loop`` on the schematic then gave a crossover of 222 to 384 kHz with 66 to 79 deg of
 margin at tt, slow and fast, codes 0 and 63. The return ratio's phase at 10 mHz stayed under
 1 deg, and start-up settled in 25 to 35 us. The supply current at tt rose from about 16 uA to 22 uA.

@@ -1,7 +1,7 @@
 Brown-out bench read an unsettled reference
 ===========================================
 
-In ``make crossings`` the brown-out bench gave no figure at ff with wcs passives and code 63, at
+In ``make crossings`` (commit bd522c4, extracted core) the brown-out bench gave no figure at ff with wcs passives and code 63, at
 both 3.6 and 2.7 V. VREF averaged 1.173979 V from 10 to 15 us and 1.174131 V from 15 to 20 us, so
 the bench's check that VREF was settled before the dip (1e-4 of VREF) refused the run. At code 0 the
 same corner gave 13.6 us.

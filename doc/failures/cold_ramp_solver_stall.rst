@@ -25,7 +25,7 @@ Fix
 - The start-up's gate node ``kick`` carries 0.6 pF (``XCk``), which turns the pulses into a slow
   wave.
 
-The start-up deck, run with ngspice outside signoff, then finished every run at tt, slow and fast
+The start-up deck, run on the schematic with ngspice outside signoff, then finished every run at tt, slow and fast
 (codes 0, 32 and 63, and 16 and 48 at slow), at tt with VDDA 2.7 and 3.6 V, at slow with 3.6 V and
 at fast with 2.7 V. It settled in 25 to 35 us, and the largest collector-emitter voltage of any
 npn13G2 was 1.04 V (slow, 3.6 V).

@@ -1,7 +1,7 @@
 Solver stall on Q1 at the crossings
 ===================================
 
-In ``make crossings`` the start-up bench stopped with "Timestep too small" on Q1 at ss with bcs
+In ``make crossings`` (commit bd522c4, extracted core) the start-up bench stopped with "Timestep too small" on Q1 at ss with bcs
 passives and code 0, in the 10 us ramp at 3.1 us (VDDA near 0.85 V) at 2.7 V and at 2.4 us at 3.6 V.
 The VDDD-late deck stopped in its ramp at slow with 3.6 V, and at fast and code 0 at 150.5 us, as
 VDDD rose. Every other run of the same decks finished.

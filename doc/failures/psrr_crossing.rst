@@ -24,5 +24,5 @@ Fix
 - The NMOS mirror became 20u/50u, whose 0.4 V overdrive keeps it saturated with the folding nodes
   near 0.55 V.
 
-The same command then gave 89.3 dB at code 0 and 86.0 dB at code 63, and the 20 samples at code
+The same command on the schematic then gave 89.3 dB at code 0 and 86.0 dB at code 63, and the 20 samples at code
 63 spread from 84.3 to 86.4 dB. At the three corners the least was 71.6 dB (fast, 3.6 V, code 63).

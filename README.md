@@ -126,7 +126,7 @@ wires, and takes its unit counts and sizes from the netlist generator `spice/bg_
 inside a substrate ring. The rppd units are 2 um wide. R1, R2A and R2B share one row of 53 um
 units, placed symmetrically about R1, and the 6.5 um trim units fill two rows of their own, with a
 dummy at each end of every row. The core measures 156.9 x 81.0 um (12,708 um2, `bg_core.area_um2`
-from LVS).
+from LVS in the run named under Results).
 
 ![bg_core layout](doc/bg_core_layout.png)
 

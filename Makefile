@@ -6,12 +6,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists
 
-netlists: spice/bg_core.spice spice/bg_trim_switches.spice benches/loop_top.spice
+netlists: spice/bg_core.spice spice/bg_trim_switches.spice spice/anira_trim.spice benches/loop_top.spice
 
 spice/bg_core.spice: spice/bg_core.py
 	$(PYTHON) $<
 
 spice/bg_trim_switches.spice: spice/bg_trim_switches.py
+	$(PYTHON) $<
+
+# the trim register's gate netlist; needs yosys and the kit's standard cells
+spice/anira_trim.spice: spice/anira_trim.py rtl/anira_trim.sv
 	$(PYTHON) $<
 
 benches/loop_top.spice: benches/loop_top.py spice/anira.spice

@@ -1,25 +1,41 @@
 trim_write
 .include ../spice/anira.spice
+.include ../spice/anira_trim.spice
 
 * SUPPLIES
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source VDDA 10
 Vddd VDDD 0 {vddd}
 
-* TRIM WRITES
-* code 32 from the start, then 0 at 10 us, 63 at 20 us and 32 at 30 us
-Vt0 trim0_source 0 pwl(0 0 20u 0 20.001u {vddd} 30u {vddd} 30.001u 0)
-Vt1 trim1_source 0 pwl(0 0 20u 0 20.001u {vddd} 30u {vddd} 30.001u 0)
-Vt2 trim2_source 0 pwl(0 0 20u 0 20.001u {vddd} 30u {vddd} 30.001u 0)
-Vt3 trim3_source 0 pwl(0 0 20u 0 20.001u {vddd} 30u {vddd} 30.001u 0)
-Vt4 trim4_source 0 pwl(0 0 20u 0 20.001u {vddd} 30u {vddd} 30.001u 0)
-Vt5 trim5_source 0 pwl(0 {vddd} 10u {vddd} 10.001u 0 20u 0 20.001u {vddd})
-Rt0 trim0_source TRIM0 1k
-Rt1 trim1_source TRIM1 1k
-Rt2 trim2_source TRIM2 1k
-Rt3 trim3_source TRIM3 1k
-Rt4 trim4_source TRIM4 1k
-Rt5 trim5_source TRIM5 1k
+* TRIM REGISTER
+* The bus signals come from 200 ohm drivers with 1 ns edges. Reset is released at 2 us, and the
+* clock gives one edge for each write: 0 at 10 us, 63 at 20 us and 32 at 30 us.
+Vclk clk_source 0 pwl(0 0 10u 0 10.001u {vddd} 10.01u {vddd} 10.011u 0
++ 20u 0 20.001u {vddd} 20.01u {vddd} 20.011u 0 30u 0 30.001u {vddd} 30.01u {vddd} 30.011u 0)
+Vrst rst_source 0 pwl(0 0 2u 0 2.001u {vddd})
+Ven en_source 0 pwl(0 0 9.99u 0 9.991u {vddd} 10.01u {vddd} 10.011u 0
++ 19.99u 0 19.991u {vddd} 20.01u {vddd} 20.011u 0 29.99u 0 29.991u {vddd} 30.01u {vddd} 30.011u 0)
+* data changes 15 ns ahead of each edge: bits 0 to 4 are high for 63 only, bit 5 for 63 and 32
+Vlow low_source 0 pwl(0 0 19.985u 0 19.986u {vddd} 29.985u {vddd} 29.986u 0)
+Vhigh high_source 0 pwl(0 0 19.985u 0 19.986u {vddd})
+Rclk clk_source clk 200
+Rrst rst_source rst_n 200
+Ren en_source wr_en 200
+Rd0 low_source wr_data0 200
+Rd1 low_source wr_data1 200
+Rd2 low_source wr_data2 200
+Rd3 low_source wr_data3 200
+Rd4 low_source wr_data4 200
+Rd5 high_source wr_data5 200
+Xreg VDDD 0 clk rst_n wr_en wr_data0 wr_data1 wr_data2 wr_data3 wr_data4 wr_data5
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 anira_trim
+* the register sits about 100 um from the macro's trim pins
+Cw_trim0 TRIM0 0 10f
+Cw_trim1 TRIM1 0 10f
+Cw_trim2 TRIM2 0 10f
+Cw_trim3 TRIM3 0 10f
+Cw_trim4 TRIM4 0 10f
+Cw_trim5 TRIM5 0 10f
 
 * DEVICE
 Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF anira

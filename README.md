@@ -103,9 +103,9 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
 project's own. The last is the drawn core's own configuration, which also passed DRC (no
 violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak
-centred on the supply, with 1 ns edges. The Verilog-A model, the trim register and its flow are not
-built yet, so their rows are not measured and stand, with every other open item, in
-`signoff/pending`.
+centred on the supply, with 1 ns edges. The Verilog-A model was not built and the trim register's
+benches were not yet in that run, so their rows are not measured there. The register's own figures
+are under Trim register, and every open item stands in `signoff/pending`.
 
 
 ## Trim
@@ -117,6 +117,80 @@ it. The step is 3.50 mV, so the trim reaches 86 mV on either side of the magic v
 sigma of the reset code's spread over mismatch. Its calibration (Vmagic, step and D) is written by
 `make magic` into `anira/magic.py`. The steps, the failure cases and the reach at each corner are
 described in the note "Production trim" under `doc/`.
+
+## Trim register
+
+The trim code is held in `anira_trim` (`rtl/anira_trim.sv`), a 6-bit register on the kit's 1.2 V
+core cells, supplied from VDDD. A write from the MCU bus is taken on the rising edge of clk while
+wr_en is asserted, and rst_n sets the register to code 32 at once, without the clock. Its outputs
+drive TRIM[5:0] of the macro directly.
+
+| Port | Direction | Width | Notes |
+|---|---|---|---|
+| clk | input | 1 | bus clock, 50 MHz in the constraints |
+| rst_n | input | 1 | asynchronous reset, active low, to code 32 |
+| wr_en | input | 1 | write enable, sampled on the rising edge of clk |
+| wr_data | input | 6 | code to be written |
+| trim | output | 6 | trim code, to TRIM[5:0] |
+
+The testbench `benches/anira_trim_tb.sv` runs in Icarus through `benches/logic.py` (the bench
+`logic`). It checks the reset code before any clock edge and while reset is held over clock edges,
+and counts every unknown output bit after reset. It writes every code from 0 to 63 and from 63 to 0,
+once as single writes and once back to back on consecutive clocks. It then changes wr_data with
+wr_en low, which must not take, and asserts reset in the middle of a held write. The script compares
+the printed counts with the bench's own FAIL and UNKNOWN lines, and fails when a count is missing.
+The planted fault `tests/faults/trim_reset_value.patch` resets the register to 0 instead. In a
+patched copy, `signoff sim signoff/anira.toml logic --corner tt` gave failures = 7 and missed the
+logic_bench row.
+
+`benches/flow.py` (the bench `flow`) runs the kit's stock OpenROAD flow on the register, with
+`flow/config.mk` and `flow/constraint.sdc`, inside the run's own folder. It takes about a minute on
+two cores. The constraints are:
+
+- a 20 ns clock with 0.25 ns uncertainty,
+- rst_n, wr_en and wr_data arriving 8 ns (40 % of the period) after the edge at most and 1 ns at
+  least, driven by an sg13g2_buf_2,
+- a 4 ns output budget for the wire to the level shifters, and 10 fF on each output,
+- a derate of 0.95 on early and 1.05 on late paths.
+
+The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together,
+with a hold margin of 0.1 ns and a fixed router seed. The die is 150 x 150 um because the power ring
+needs a core of at least 100 um, set 20 um inside the die, while the cells take only 650 um2. The
+stock final report gives the worst slack over both corners, so a hook at the end of that report
+(`flow/corner_slack.tcl`) writes each corner's worst setup and hold slack from the same session,
+on the extracted parasitics and with the derate. The script takes those, checks that the worst of
+them equals the stock report's figure, and takes the router's violation count from its metrics.
+The figures below are from `signoff sim signoff/anira.toml flow --corner tt` and the same command
+for `logic`, on commit 86b6208.
+
+| Figure | Limit | Result |
+|---|---|---|
+| testbench failures | at most 0 | 0 |
+| unknown outputs after reset | at most 0 | 0 |
+| routing violations | at most 0 | 0 |
+| setup slack, slow corner | at least 0 ns | 11.167 ns |
+| setup slack, fast corner | at least 0 ns | 11.528 ns |
+| hold slack, slow corner | at least 0 ns | 0.699 ns |
+| hold slack, fast corner | at least 0 ns | 0.174 ns |
+
+In the trim-write bench the register is transistors. `spice/anira_trim.py` synthesises the RTL
+with Yosys on the kit's typical Liberty and types the result out as instances of the kit's cells,
+with an estimated 2 fF on every net, into `spice/anira_trim.spice` (`make netlists`). Sign-off
+takes the cells' transistor netlists from the kit, on sg13_lv MOS at the corner's process. This
+netlist has no port buffers, clock buffers or hold delay cells, which the flow adds to its own
+copy. In `benches/trim_write.sp` the bus signals reach the register through 200 ohm with 1 ns
+edges. Reset is released at 2 us, and single clock edges at 10, 20 and 30 us write codes 0, 63 and
+32. VREF is read against the selected tap 0.1 us before each write and at the end. The figures are
+from `signoff sim signoff/anira.toml trim_write --corner X` on commit 86b6208 (the 3.6 V row at
+slow with `--at vdd=3.6`), with the extracted core and the other blocks as schematics. The limit is
+1 mV.
+
+| Corner | VDDA | VREF less the selected tap, worst of the four reads |
+|---|---|---|
+| tt | 3.3 V | 0.0020 mV |
+| slow | 2.7 V | 0.0024 mV |
+| slow | 3.6 V | 0.0015 mV |
+| fast | 3.6 V | 0.0029 mV |
 
 ## Layout
 
@@ -157,6 +231,8 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
   it.
 - KLayout's Python module with the kit's PCells, for the layout. `$PYTHON_EXE` on this machine
   carries it.
+- Icarus Verilog, Yosys, OpenROAD and KLayout on PATH, and the OpenROAD flow scripts under
+  `$FLOW_HOME`, for the trim register.
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -164,8 +240,10 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 
 | Path | Content |
 |---|---|
-| `spice/` | one subcircuit a block, and the top `anira.spice`; `bg_core` and `bg_trim_switches` are typed out by the scripts beside them |
-| `benches/` | ngspice decks and the trim and drift command benches |
+| `spice/` | one subcircuit a block, and the top `anira.spice`; `bg_core`, `bg_trim_switches` and `anira_trim` are typed out by the scripts beside them |
+| `benches/` | ngspice decks, the trim and drift command benches, and the trim register's testbench and flow script |
+| `rtl/` | the trim register |
+| `flow/` | the trim register's OpenROAD configuration, constraints and hooks |
 | `layout/` | the core's layout script |
 | `anira/` | trim procedure, measurements, ngspice runner and the generated calibration |
 | `scripts/` | typical sweep, trim reach, crossing runs, results table and demo |

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout demo magic reach crossings test pytest signoff clean
+.PHONY: all netlists layout demo magic reach crossings datasheet plots test pytest signoff clean
 
 all: netlists
 
@@ -35,6 +35,17 @@ reach: netlists
 # the blocks' shortest benches once at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# the datasheet's tables and plots from a sign-off run and the commit it ran; plots need matplotlib
+SIGNOFF_RUN ?= build/signoff/anira
+CORE_RUN ?= build/signoff/anira_core
+RUN_COMMIT ?= HEAD
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) $(CORE_RUN) --commit $(RUN_COMMIT)
+
+plots: netlists
+	$(PYTHON) scripts/plots.py $(SIGNOFF_RUN) --commit $(RUN_COMMIT)
 
 test: pytest signoff
 

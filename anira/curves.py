@@ -1,0 +1,24 @@
+import numpy as np
+
+from anira.measure import _pair
+
+
+def lowest_point(x, y):
+    """The least y and the x where it falls, on a curve in increasing x."""
+    x, y = _pair("x", x, "y", y)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly increasing")
+    index = int(np.argmin(y))
+    return float(y[index]), float(x[index])
+
+
+def value_at(x, y, where):
+    """y at one x inside the curve, interpolated on log x where the axis is logarithmic."""
+    x, y = _pair("x", x, "y", y)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly increasing")
+    if not x[0] <= where <= x[-1]:
+        raise ValueError(f"{where:g} is outside the curve, {x[0]:g} to {x[-1]:g}")
+    if x[0] > 0:
+        return float(np.interp(np.log10(where), np.log10(x), y))
+    return float(np.interp(where, x, y))

@@ -22,3 +22,14 @@ def value_at(x, y, where):
     if x[0] > 0:
         return float(np.interp(np.log10(where), np.log10(x), y))
     return float(np.interp(where, x, y))
+
+
+def span_below(x, y, level):
+    """First and last x where y lies below a level, on the grid of the curve."""
+    x, y = _pair("x", x, "y", y)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly increasing")
+    inside = np.flatnonzero(y < level)
+    if not inside.size:
+        raise ValueError(f"y never falls below {level:g}")
+    return float(x[inside[0]]), float(x[inside[-1]])

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anira import runs  # noqa: E402
-from anira.curves import lowest_point, value_at  # noqa: E402
+from anira.curves import lowest_point, span_below, value_at  # noqa: E402
 from anira.magic import VMAGIC  # noqa: E402
 from anira.measure import settle_time  # noqa: E402
 from anira.ngspice import CELLS, ROOT, SimulationError, kit_setup, read_sweep, simulate, top_subckt  # noqa: E402
@@ -202,8 +202,10 @@ def main():
     # FIGURES QUOTED IN THE DATASHEET
     for corner, (code, frequency, rejection) in curves.items():
         least, where = lowest_point(frequency, rejection)
+        low, high = span_below(frequency, rejection, 25)
         print(f"psrr {corner} code {code}: {value_at(frequency, rejection, 1):.1f} dB at 1 Hz, "
-              f"{value_at(frequency, rejection, 20e6):.1f} dB at 20 MHz, least {least:.1f} dB at {where / 1e3:.0f} kHz")
+              f"{value_at(frequency, rejection, 20e6):.1f} dB at 20 MHz, least {least:.1f} dB at {where / 1e3:.0f} kHz, "
+              f"below 25 dB from {low / 1e3:.0f} to {high / 1e3:.0f} kHz")
     for corner, (code, time, supply, vref) in waves.items():
         settled = settle_time(time, vref, vref[-1], 1e-3)
         print(f"startup {corner} code {code}: VREF {vref[-1]:.4f} V, within 0.1 % from {settled * 1e6:.1f} us")

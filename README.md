@@ -17,6 +17,9 @@ sg13_lv MOS in the trim inputs). The core (bg_core, the npn13G2 array and the ra
 drawn, clean in the kit's DRC and matched by LVS, and its extraction stands in for its schematic in
 every simulation of the sign-off. The other blocks are schematics with estimated wire loads.
 
+The note "Datasheet" under `doc/` describes the macro for the converter's designer, with its pins,
+characteristics over the corners, error before and after trim, and area.
+
 ## Block diagram
 
 ```
@@ -148,6 +151,11 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's
   ranges, about half an hour on five cores. Its results are in the note "Crossings" under `doc/`.
 
+`make datasheet` writes the datasheet's tables from the runs in `build/signoff`, and `make plots`
+draws its plots from the same run and a few simulations of its own. Both check that the run's
+inputs equal the commit given as `RUN_COMMIT` (default HEAD). The plots need matplotlib, which CI
+does not install.
+
 ## Requirements
 
 - `signoff`, the sign-off command, which must be on PATH. Only a last line of `SIGNOFF PASS` is
@@ -168,7 +176,7 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 | `benches/` | ngspice decks and the trim and drift command benches |
 | `layout/` | the core's layout script |
 | `anira/` | trim procedure, measurements, ngspice runner and the generated calibration |
-| `scripts/` | typical sweep, trim reach, crossing runs, results table and demo |
+| `scripts/` | typical sweep, trim reach, crossing runs, results table, datasheet tables and plots, and demo |
 | `signoff/` | sign-off configurations, locked limits, the crossing corners and the pending list |
 | `tests/` | pytest suite and the planted faults |
-| `doc/` | design review, trim procedure, crossings, failure notes and the layout picture |
+| `doc/` | datasheet and its plots, design review, trim procedure, crossings, failure notes and the layout picture |

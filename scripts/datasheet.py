@@ -161,6 +161,33 @@ def characteristics(run, table, netlist):
                       [24, 24, 7, 7, 7, 7, 24])
 
 
+def pin_table(run, table):
+    """The pins, with the figures of VREF and VDDA taken from the same lines as the characteristics."""
+    needed = ("VREF at code 0", "VREF at code 63", "Source resistance of VREF", "Recovery to 0.1 % after that dip",
+              "Supply current")
+    found = {line.parameter: summary(line, collect(line, run, table)) for line in LINES if line.parameter in needed}
+
+    def take(name, index):
+        value = (found.get(name) or (None, None, None))[index]
+        if value is None:
+            raise runs.RunError(f"{run} has no {name.lower()} for the pin table")
+        return value
+
+    low, high = take("VREF at code 0", 0), take("VREF at code 63", 2)
+    least, typical, most = (take("Source resistance of VREF", index) for index in range(3))
+    recovery = take("Recovery to 0.1 % after that dip", 2)
+    current = take("Supply current", 1)
+    rows = [["VDDA", "supply", "2.7 to 3.6 V", f"analog supply, {current:.1f} uA at tt"],
+            ["VSSA", "ground", "0 V", "analog ground and substrate"],
+            ["VDDD", "supply", "1.08 to 1.32 V", "supply of the trim inputs, which may come up after VDDA"],
+            ["TRIM[5:0]", "input", "VDDD logic", "static trim code, read as code 32 while VDDD is absent"],
+            ["VREF", "output", f"{low:.2f} to {high:.2f} V over the codes, the magic voltage trimmed",
+             f"unbuffered tap for 10 pF and no DC load. Source resistance {least:.0f} to {most:.0f} kohm "
+             f"({typical:.0f} kohm at code 32 and tt). Back within 0.1 % at most {recovery:.1f} us after an "
+             "emptied 10 pF array is connected"]]
+    return list_table(["Pin", "Direction", "Range", "Notes"], rows, [14, 12, 22, 52])
+
+
 def trim_table(run):
     samples = runs.trim_samples(run)
     rows = []
@@ -243,6 +270,7 @@ def main():
                   f"(SIGNOFF {data['verdict']}) and ``signoff run signoff/{core_data['name']}.toml`` "
                   f"(SIGNOFF {core_data['verdict']}) on commit {commit}.")
         table = runs.values(run)
+        text = replace(text, "PINS", [source, ""] + pin_table(run, table))
         text = replace(text, "CHARACTERISTICS", [source, ""] + characteristics(run, table, netlist))
         text = replace(text, "TRIM", [source, ""] + trim_table(run))
         text = replace(text, "OPEN", [source, ""] + open_table(data))

@@ -147,5 +147,20 @@ def test_replace_with_bad_markers_fails(text):
 
 def test_datasheet_holds_every_marker():
     text = datasheet.DATASHEET.read_text()
-    for key in ("CHARACTERISTICS", "TRIM", "OPEN", "AREA"):
+    for key in ("PINS", "CHARACTERISTICS", "TRIM", "OPEN", "AREA"):
         assert replace(text, key, ["x"])
+
+
+def test_pin_table_figures():
+    text = "\n".join(datasheet.pin_table(CASE, values(CASE)))
+    assert "     - analog supply, 22.0 uA at tt" in text
+    assert "     - 0.93 to 1.18 V over the codes, the magic voltage trimmed" in text
+    assert "Source resistance 55 to 60 kohm (55 kohm at code 32 and tt)" in text
+    assert "at most 18.4 us after" in text
+
+
+def test_pin_table_without_a_figure_fails():
+    table = values(CASE)
+    del table["startup_level"]
+    with pytest.raises(RunError, match="no vref at code 0"):
+        datasheet.pin_table(CASE, table)

@@ -114,7 +114,7 @@ def plot_temperature(run, name, path):
     axes.set_ylabel("VREF - Vmagic (mV)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
-    caption(axes, "Trimmed VREF at each corner's supply", f"drift bench sweeps of the {name}")
+    caption(axes, "Trimmed VREF at each corner's supply", f"scripts/plots.py from the drift bench of the {name}")
     save(figure, path)
 
 
@@ -130,7 +130,8 @@ def plot_trim(run, name, path):
     axes.set_ylim(-4, 4)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
-    caption(axes, "Error before and after trim at 27 C and 3.3 V, mismatch samples", f"trim bench of the {name}")
+    caption(axes, "Error before and after trim at 27 C and 3.3 V, mismatch samples",
+            f"scripts/plots.py from the trim bench of the {name}")
     save(figure, path)
 
 

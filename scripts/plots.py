@@ -124,12 +124,12 @@ def plot_trim(run, name, path):
     for corner in runs.CORNERS:
         mine = [(reset, error) for where, _, reset, error, _ in samples if where == corner]
         axes.scatter(*zip(*mine), s=12, color=COLOURS[corner], label=f"{corner}, {len(mine)} samples")
-    axes.axhspan(-3, 3, color="0.9", zorder=0, label="specification, trimmed")
+    axes.axhspan(-3, 3, color="0.9", zorder=0, label="the limit after trim")
     axes.set_xlabel("VREF at code 32 - Vmagic (mV)")
     axes.set_ylabel("trimmed VREF - Vmagic (mV)")
-    axes.set_ylim(-4, 4)
+    axes.set_ylim(-4, 5.5)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="upper center", ncol=4)
     caption(axes, "Error before and after trim at 27 C and 3.3 V, mismatch samples",
             f"scripts/plots.py from the trim bench of the {name}")
     save(figure, path)

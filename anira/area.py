@@ -34,7 +34,7 @@ def statements(text):
 
 
 def device_area_um2(line):
-    """Area of one kit device: gate plus source and drain for MOS, the body for rppd and cap_cmim, the cell for npn13G2."""
+    """Area of one kit device: gate, source and drain for MOS, the body of rppd and cap_cmim, the npn13G2 cell."""
     words = line.split()
     settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     model = [word for word in words[1:] if "=" not in word][-1].lower()

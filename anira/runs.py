@@ -148,7 +148,8 @@ def commit_matches(run, commit):
         path = (ROOT / name).resolve().relative_to(ROOT).as_posix()
         if path not in tracked:
             continue
-        blob = subprocess.run(["git", "-C", str(ROOT), "show", f"{full}:{path}"], capture_output=True, check=True).stdout
+        blob = subprocess.run(["git", "-C", str(ROOT), "show", f"{full}:{path}"],
+                              capture_output=True, check=True).stdout
         if hashlib.sha256(blob).hexdigest() != digest:
             raise RunError(f"{path} at {commit} is not the file that {run} ran")
         compared += 1

@@ -178,11 +178,11 @@ def main():
 
     try:
         commit = runs.commit_matches(run, arguments.commit)
-        # the own runs below take spice/ and the bench includes from the working tree
+        # the own runs take spice/, the bench includes and Vmagic from the working tree, not from the run
         changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", arguments.commit, "--", "spice",
-                                  "benches/macro.spice", "benches/nodeset.spice"])
+                                  "benches/macro.spice", "benches/nodeset.spice", "anira/magic.py"])
         if changed.returncode != 0:
-            raise runs.RunError(f"the netlists in the working tree differ from {commit}")
+            raise runs.RunError(f"the netlists or anira/magic.py in the working tree differ from {commit}")
         codes = {corner: int(code) for corner, code in runs.figures(run, "trim", "code").items()}
         if set(codes) != set(runs.CORNERS):
             raise runs.RunError(f"{run}: the trim bench ran {sorted(codes)}, not tt, slow and fast")
@@ -205,7 +205,8 @@ def main():
         least, where = lowest_point(frequency, rejection)
         low, high = span_below(frequency, rejection, 25)
         print(f"psrr {corner} code {code}: {value_at(frequency, rejection, 1):.1f} dB at 1 Hz, "
-              f"{value_at(frequency, rejection, 20e6):.1f} dB at 20 MHz, least {least:.1f} dB at {where / 1e3:.0f} kHz, "
+              f"{value_at(frequency, rejection, 20e6):.1f} dB at 20 MHz, "
+              f"least {least:.1f} dB at {where / 1e3:.0f} kHz, "
               f"below 25 dB from {low / 1e3:.0f} to {high / 1e3:.0f} kHz")
     for corner, (code, time, supply, vref) in waves.items():
         settled = settle_time(time, vref, vref[-1], 1e-3)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from anira.measure import _pair
@@ -33,3 +35,16 @@ def span_below(x, y, level):
     if not inside.size:
         raise ValueError(f"y never falls below {level:g}")
     return float(x[inside[0]]), float(x[inside[-1]])
+
+
+def read_columns(path, columns):
+    """The numeric table that wrdata wrote, with every line carrying the given number of columns."""
+    if not Path(path).exists():
+        raise ValueError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {columns} finite columns, got shape {data.shape}")
+    return data

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from anira import runs  # noqa: E402
-from anira.curves import lowest_point, span_below, value_at  # noqa: E402
+from anira.curves import lowest_point, read_columns, span_below, value_at  # noqa: E402
 from anira.magic import VMAGIC  # noqa: E402
 from anira.measure import settle_time  # noqa: E402
 from anira.ngspice import CELLS, ROOT, SimulationError, kit_setup, read_sweep, simulate, top_subckt  # noqa: E402
@@ -49,19 +49,6 @@ def deck(title, header, netlist, code, body):
                       f'.include "{ROOT / "benches" / "macro.spice"}"', body, ".end", ""])
 
 
-def table(path, columns):
-    """The numeric columns that wrdata wrote; every line must carry them all."""
-    if not Path(path).exists():
-        raise SimulationError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path}: unreadable ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: expected {columns} finite columns, got shape {data.shape}")
-    return data
-
-
 # SIMULATIONS
 
 def psrr(corner, code, run, folder):
@@ -74,7 +61,7 @@ def psrr(corner, code, run, folder):
                       ".control", "save v(VREF)", "ac dec 10 1 100meg", "let rejection = -db(v(VREF))",
                       "wrdata psrr.txt rejection", ".endc"])
     simulate(deck("anira supply rejection against frequency", header, netlist, code, body), folder, "psrr")
-    data = table(folder / "psrr.txt", 2)
+    data = read_columns(folder / "psrr.txt", 2)
     return data[:, 0], data[:, 1]
 
 
@@ -89,7 +76,7 @@ def startup(corner, code, run, folder):
                       ".control", "save v(VDDA) v(VREF)", "tran 0.1u 80u 0 20n uic",
                       "linearize", "wrdata startup.txt v(VDDA) v(VREF)", ".endc"])
     simulate(deck("anira start-up from a 10 us ramp", header, netlist, code, body), folder, "startup")
-    data = table(folder / "startup.txt", 4)
+    data = read_columns(folder / "startup.txt", 4)
     return data[:, 0], data[:, 1], data[:, 3]
 
 
@@ -197,7 +184,7 @@ def main():
             rise = {corner: pool.submit(startup, corner, codes[corner], run, folder) for corner in runs.CORNERS}
             curves = {corner: (codes[corner], *job.result()) for corner, job in rejection.items()}
             waves = {corner: (codes[corner], *job.result()) for corner, job in rise.items()}
-    except (runs.RunError, SimulationError) as error:
+    except (runs.RunError, SimulationError, ValueError) as error:
         sys.exit(f"plots: {error}")
 
     # FIGURES QUOTED IN THE DATASHEET

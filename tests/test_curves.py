@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from anira.curves import lowest_point, span_below, value_at
+from anira.curves import lowest_point, read_columns, span_below, value_at
 
 FREQUENCY = np.logspace(0, 8, 81)
 
@@ -53,3 +53,29 @@ def test_span_below_a_level():
 def test_span_never_below_fails():
     with pytest.raises(ValueError, match="never falls below 5"):
         span_below([1.0, 2.0], [10.0, 20.0], 5.0)
+
+
+# WRDATA TABLES
+
+CASES = __import__("pathlib").Path(__file__).with_name("cases") / "wrdata"
+
+
+def test_read_columns_of_a_transient():
+    data = read_columns(CASES / "four_columns.txt", 4)
+    assert data.shape == (3, 4)
+    assert data[2, 1] == pytest.approx(0.066) and data[2, 3] == pytest.approx(0.004)
+
+
+def test_read_columns_wrong_count_fails():
+    with pytest.raises(ValueError, match="expected 2 finite columns"):
+        read_columns(CASES / "four_columns.txt", 2)
+
+
+def test_read_columns_garbled_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        read_columns(CASES / "garbled.txt", 2)
+
+
+def test_read_columns_missing_fails():
+    with pytest.raises(ValueError, match="was not written"):
+        read_columns(CASES / "nokit.txt", 2)

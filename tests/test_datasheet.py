@@ -164,3 +164,39 @@ def test_pin_table_without_a_figure_fails():
     del table["startup_level"]
     with pytest.raises(RunError, match="no vref at code 0"):
         datasheet.pin_table(CASE, table)
+
+
+def test_characteristics_rows():
+    text = "\n".join(datasheet.characteristics(CASE, values(CASE), "extracted core"))
+    assert "   * - PSRR at DC\n     - codes 0 and 63\n     - 71.5\n     - 81.6\n     - 101.6\n     - dB\n" \
+           "     - psrr_dc, extracted core" in text
+    assert "   * - Trimmed VREF span over temperature\n     - -40 to 125 C at the corner's VDDA\n     - 1.44\n" \
+           "     - 1.89\n     - 1.93\n" in text
+    assert "   * - Verilog-A model less the transistors\n     - trimmed VREF, -40 to 125 C\n     -\n     -\n     -\n" \
+           "     - mV\n     - model_agreement, not in this run" in text
+
+
+def test_characteristics_without_a_logged_bench_fails(run_copy):
+    shutil.rmtree(run_copy / "spec" / "drift")
+    with pytest.raises(RunError, match="drift is missing"):
+        datasheet.characteristics(run_copy, values(run_copy), "extracted core")
+
+
+CORE = CASE.with_name("signoff_core_run")
+
+
+def test_area_packing_from_the_drawn_core():
+    # the cut-down core holds 106 + 13 um2 of rppd and one 47.637 um2 npn13G2 cell, drawn on twice that
+    lines, drawn, packing, others = datasheet.area_table(CORE)
+    assert drawn == pytest.approx(333.274)
+    assert packing == pytest.approx(2.0)
+    assert others > 0
+    assert f"     - about {round(drawn + 2.0 * others, -3):,.0f}\n     - estimate" in "\n".join(lines)
+
+
+def test_area_without_the_drawn_figure_fails(tmp_path):
+    copy = tmp_path / "core"
+    shutil.copytree(CORE, copy)
+    (copy / "report.json").write_text((copy / "report.json").read_text().replace("bg_core.area_um2", "bg_core.wiring_fF"))
+    with pytest.raises(RunError, match="no bg_core.area_um2"):
+        datasheet.area_table(copy)

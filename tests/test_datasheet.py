@@ -197,6 +197,7 @@ def test_area_packing_from_the_drawn_core():
 def test_area_without_the_drawn_figure_fails(tmp_path):
     copy = tmp_path / "core"
     shutil.copytree(CORE, copy)
-    (copy / "report.json").write_text((copy / "report.json").read_text().replace("bg_core.area_um2", "bg_core.wiring_fF"))
+    report_file = copy / "report.json"
+    report_file.write_text(report_file.read_text().replace("bg_core.area_um2", "bg_core.wiring_fF"))
     with pytest.raises(RunError, match="no bg_core.area_um2"):
         datasheet.area_table(copy)

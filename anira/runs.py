@@ -43,6 +43,16 @@ def report(run):
     return data
 
 
+def whole_run(run):
+    """The report of a whole sign-off run; a partial, failed or unfinished one can't stand behind a datasheet."""
+    data = report(run)
+    if data["verdict"] not in ("PASS", "OPEN"):
+        raise RunError(f"{run} ended SIGNOFF {data['verdict']}, not PASS or OPEN")
+    if data.get("not_run"):
+        raise RunError(f"{run} left out {', '.join(map(str, data['not_run']))}")
+    return data
+
+
 def values(run):
     """Every row's values from spec/values.csv, as {row: [(where, value), ...]} in file order."""
     path = Path(run) / "spec" / "values.csv"

@@ -260,7 +260,7 @@ def main():
     try:
         commit = runs.commit_matches(run, arguments.commit)
         runs.commit_matches(core, arguments.commit)
-        data, core_data = runs.report(run), runs.report(core)
+        data, core_data = runs.whole_run(run), runs.whole_run(core)
         netlist = f"{runs.core_netlist(run)} core"
         path = Path(arguments.datasheet)
         if not path.exists():
@@ -279,7 +279,7 @@ def main():
     except (runs.RunError, ValueError) as error:
         sys.exit(f"datasheet: {error}")
     path.write_text(text)
-    print(f"wrote {path.relative_to(ROOT)} from the runs on {commit}")
+    print(f"wrote {path} from the runs on {commit}")
     print(f"core {drawn:.0f} um2 drawn, other blocks {others:.0f} um2 of devices, packing {packing:.3f}")
 
 

@@ -164,6 +164,7 @@ def main():
     run = Path(arguments.run).resolve()
 
     try:
+        runs.whole_run(run)
         commit = runs.commit_matches(run, arguments.commit)
         # the own runs take spice/, the bench includes and Vmagic from the working tree, not from the run
         changed = subprocess.run(["git", "-C", str(ROOT), "diff", "--quiet", arguments.commit, "--", "spice",

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from anira.runs import RunError, commit_matches, core_netlist, figures, printed, report, trim_samples, values
+from anira.runs import (RunError, commit_matches, core_netlist, figures, printed, report, trim_samples, values,
+                        whole_run)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).with_name("cases") / "signoff_run"
@@ -64,6 +65,29 @@ def test_report_not_json_fails(run):
     (run / "report.json").write_text("{verdict: OPEN")
     with pytest.raises(RunError, match="not JSON"):
         report(run)
+
+
+def set_report(run, **changes):
+    data = json.loads((run / "report.json").read_text())
+    data.update(changes)
+    (run / "report.json").write_text(json.dumps(data))
+
+
+def test_whole_run_open_or_pass(run):
+    assert whole_run(run)["verdict"] == "OPEN"
+    set_report(run, verdict="PASS", not_run=[])
+    assert whole_run(run)["verdict"] == "PASS"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"verdict": "PARTIAL"}, "SIGNOFF PARTIAL"),
+    ({"verdict": "FAIL"}, "SIGNOFF FAIL"),
+    ({"not_run": ["spec"]}, "left out spec"),
+])
+def test_partial_or_failed_run_fails(run, changes, message):
+    set_report(run, **changes)
+    with pytest.raises(RunError, match=message):
+        whole_run(run)
 
 
 # CORE NETLIST

@@ -14,8 +14,10 @@ from anira.magic import VMAGIC  # noqa: E402
 from anira.measure import settle_time  # noqa: E402
 from anira.ngspice import CELLS, ROOT, SimulationError, kit_setup, read_sweep, simulate, top_subckt  # noqa: E402
 
-import matplotlib  # noqa: E402
-
+try:
+    import matplotlib
+except ImportError:
+    sys.exit("plots: matplotlib is not installed; install it with pip to draw the plots")
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 

@@ -166,3 +166,27 @@ def commit_matches(run, commit):
     if not compared:
         raise RunError(f"no input of {run} is tracked at {commit}")
     return full[:7]
+
+
+# DATASHEET BLOCKS
+
+def list_table(header, rows, widths=None):
+    """An RST list-table, as lines."""
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append(f"   :widths: {' '.join(map(str, widths))}")
+    text.append("")
+    for row in [header] + rows:
+        text.append(f"   * - {row[0]}")
+        text.extend(f"     - {item}".rstrip() for item in row[1:])
+    return text
+
+
+def replace(text, key, lines):
+    """The text with the lines between its '.. BEGIN GENERATED KEY' and '.. END GENERATED KEY' comments replaced."""
+    begin, end = f".. BEGIN GENERATED {key}", f".. END GENERATED {key}"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise RunError(f"the datasheet must hold the markers '{begin}' and '{end}' once each, in order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail

@@ -133,17 +133,6 @@ def cell(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def list_table(header, rows, widths=None):
-    text = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        text.append(f"   :widths: {' '.join(map(str, widths))}")
-    text.append("")
-    for row in [header] + rows:
-        text.append(f"   * - {row[0]}")
-        text.extend(f"     - {item}".rstrip() for item in row[1:])
-    return text
-
-
 # GENERATED SECTIONS
 
 def characteristics(run, table, netlist):
@@ -157,7 +146,7 @@ def characteristics(run, table, netlist):
         least, typ, most = found
         rows.append([line.parameter, line.conditions, cell(least, line.digits), cell(typ, line.digits),
                      cell(most, line.digits), line.unit, f"{figure}, {netlist}"])
-    return list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Figure, netlist"], rows,
+    return runs.list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Figure, netlist"], rows,
                       [24, 24, 7, 7, 7, 7, 24])
 
 
@@ -185,7 +174,7 @@ def pin_table(run, table):
              f"unbuffered tap for 10 pF and no DC load. Source resistance {least:.0f} to {most:.0f} kohm "
              f"({typical:.0f} kohm at code 32 and tt). Back within 0.1 % at most {recovery:.1f} us after an "
              "emptied 10 pF array is connected"]]
-    return list_table(["Pin", "Direction", "Range", "Notes"], rows, [14, 12, 22, 52])
+    return runs.list_table(["Pin", "Direction", "Range", "Notes"], rows, [14, 12, 22, 52])
 
 
 def trim_table(run):
@@ -202,7 +191,7 @@ def trim_table(run):
                      f"{statistics.stdev(reset):.1f}" if len(reset) > 1 else "",
                      f"{min(reset):.1f} to {max(reset):.1f}", f"{min(error):.2f} to {max(error):.2f}",
                      f"{max(map(abs, error)):.2f}", f"{min(codes)} to {max(codes)}"])
-    return list_table(["Corner", "Samples", "Before, mean (mV)", "Before, sigma (mV)", "Before, range (mV)",
+    return runs.list_table(["Corner", "Samples", "Before, mean (mV)", "Before, sigma (mV)", "Before, range (mV)",
                        "After, range (mV)", "After, largest (mV)", "Codes"], rows)
 
 
@@ -217,7 +206,7 @@ def open_table(data):
             rows.append([name, "met", item["text"]])
         else:
             rows.append([name, "open" if item.get("pending") else item["status"], item.get("pending") or item["text"]])
-    return list_table(["Row", "Status", "Figure or reason"], rows, [20, 10, 70])
+    return runs.list_table(["Row", "Status", "Figure or reason"], rows, [20, 10, 70])
 
 
 def area_table(core_run):
@@ -236,16 +225,7 @@ def area_table(core_run):
     rows = [["bg_core", f"{drawn:,.0f}", "drawn, from LVS"],
             ["other blocks", f"{others:,.0f}", f"device area, times {packing:.2f}"],
             ["whole macro", f"about {round(drawn + packing * others, -3):,.0f}", "estimate"]]
-    return list_table(["Part", "Area (um2)", "Source"], rows, [30, 20, 50]), drawn, packing, others
-
-
-def replace(text, key, lines):
-    begin, end = f".. BEGIN GENERATED {key}", f".. END GENERATED {key}"
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise runs.RunError(f"the datasheet must hold the markers '{begin}' and '{end}' once each, in order")
-    head, rest = text.split(begin)
-    _, tail = rest.split(end)
-    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
+    return runs.list_table(["Part", "Area (um2)", "Source"], rows, [30, 20, 50]), drawn, packing, others
 
 
 def main():
@@ -270,12 +250,12 @@ def main():
                   f"(SIGNOFF {data['verdict']}) and ``signoff run signoff/{core_data['name']}.toml`` "
                   f"(SIGNOFF {core_data['verdict']}) on commit {commit}.")
         table = runs.values(run)
-        text = replace(text, "PINS", [source, ""] + pin_table(run, table))
-        text = replace(text, "CHARACTERISTICS", [source, ""] + characteristics(run, table, netlist))
-        text = replace(text, "TRIM", [source, ""] + trim_table(run))
-        text = replace(text, "OPEN", [source, ""] + open_table(data))
+        text = runs.replace(text, "PINS", [source, ""] + pin_table(run, table))
+        text = runs.replace(text, "CHARACTERISTICS", [source, ""] + characteristics(run, table, netlist))
+        text = runs.replace(text, "TRIM", [source, ""] + trim_table(run))
+        text = runs.replace(text, "OPEN", [source, ""] + open_table(data))
         lines, drawn, packing, others = area_table(core)
-        text = replace(text, "AREA", [source, ""] + lines)
+        text = runs.replace(text, "AREA", [source, ""] + lines)
     except (runs.RunError, ValueError) as error:
         sys.exit(f"datasheet: {error}")
     path.write_text(text)

@@ -6,9 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import datasheet  # noqa: E402
-from datasheet import Line, collect, open_table, point, replace, summary, trim_table, worst_of  # noqa: E402
+from datasheet import Line, collect, open_table, point, summary, trim_table, worst_of  # noqa: E402
 
-from anira.runs import RunError, report, values  # noqa: E402
+from anira.runs import RunError, replace, report, values  # noqa: E402
 
 CASE = Path(__file__).with_name("cases") / "signoff_run"
 
@@ -147,7 +147,7 @@ def test_replace_with_bad_markers_fails(text):
 
 def test_datasheet_holds_every_marker():
     text = datasheet.DATASHEET.read_text()
-    for key in ("PINS", "CHARACTERISTICS", "TRIM", "OPEN", "AREA"):
+    for key in ("PINS", "CHARACTERISTICS", "TRIM", "OPEN", "AREA", "PSRR", "STARTUP"):
         assert replace(text, key, ["x"])
 
 

@@ -152,7 +152,8 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
   ranges, about half an hour on five cores. Its results are in the note "Crossings" under `doc/`.
 
 `make datasheet` writes the datasheet's tables from the runs in `build/signoff`, and `make plots`
-draws its plots from the same run and a few simulations of its own. Both check that the run's
+draws its plots from the same run and a few simulations of its own, whose figures it writes into
+the datasheet as well. Both check that the run's
 inputs equal the commit given as `RUN_COMMIT` (default HEAD). The plots need matplotlib, which CI
 does not install.
 

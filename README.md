@@ -176,7 +176,7 @@ does not install.
 | `spice/` | one subcircuit a block, and the top `anira.spice`; `bg_core` and `bg_trim_switches` are typed out by the scripts beside them |
 | `benches/` | ngspice decks and the trim and drift command benches |
 | `layout/` | the core's layout script |
-| `anira/` | trim procedure, measurements, ngspice runner and the generated calibration |
+| `anira/` | trim procedure, measurements, ngspice runner, sign-off run readers, area estimate and the generated calibration |
 | `scripts/` | typical sweep, trim reach, crossing runs, results table, datasheet tables and plots, and demo |
 | `signoff/` | sign-off configurations, locked limits, the crossing corners and the pending list |
 | `tests/` | pytest suite and the planted faults |

@@ -24,7 +24,7 @@ module anira_trim_tb;
         checks++;
         if (trim !== code) begin
             failures++;
-            $display("FAIL %0t ns: %s: trim = %b, expected %b", $time, what, trim, code);
+            $display("FAIL %t: %s: trim = %b, expected %b", $time, what, trim, code);
         end
     endtask
 
@@ -32,21 +32,34 @@ module anira_trim_tb;
         for (int bit_index = 0; bit_index < 6; bit_index++)
             if (trim[bit_index] !== 1'b0 && trim[bit_index] !== 1'b1) begin
                 unknown_outputs++;
-                $display("UNKNOWN %0t ns: %s: trim[%0d] = %b", $time, what, bit_index, trim[bit_index]);
+                $display("UNKNOWN %t: %s: trim[%0d] = %b", $time, what, bit_index, trim[bit_index]);
             end
     endtask
 
-    // Inputs change on the falling edge, so they are settled at every rising edge.
-    task automatic write_code(input logic [5:0] code);
+    // STIMULUS
+    // Inputs change a quarter period after the falling edge and are checked 1 ns after the
+    // rising edge, so a register that writes on the falling edge reads wrong at every check.
+    task automatic drive(input logic enable, input logic [5:0] code);
         @(negedge clk);
-        wr_en = 1'b1;
+        #(PERIOD / 4);
+        wr_en = enable;
         wr_data = code;
-        @(negedge clk);
-        wr_en = 1'b0;
+    endtask
+
+    task automatic after_rise();
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic write_code(input logic [5:0] code);
+        drive(1'b1, code);
+        after_rise();
         expect_code(code, $sformatf("single write of %0d", code));
+        drive(1'b0, code);
     endtask
 
     initial begin
+        $timeformat(-9, 0, " ns", 0);
         rst_n = 1'b1;
         wr_en = 1'b0;
         wr_data = 6'd0;
@@ -58,13 +71,13 @@ module anira_trim_tb;
         #1;
         count_unknown("reset asserted");
         expect_code(RESET_CODE, "reset asserted, before any clock edge");
-        repeat (3) @(posedge clk);
-        #1;
+        repeat (3) after_rise();
         count_unknown("reset held");
         expect_code(RESET_CODE, "reset held over clock edges");
         @(negedge clk);
+        #(PERIOD / 4);
         rst_n = 1'b1;
-        repeat (2) @(negedge clk);
+        repeat (2) after_rise();
         count_unknown("reset released");
         expect_code(RESET_CODE, "after reset release");
 
@@ -75,42 +88,49 @@ module anira_trim_tb;
             write_code(6'(code));
 
         // BACK TO BACK WRITES
-        @(negedge clk);
-        wr_en = 1'b1;
         for (int code = 0; code < 64; code++) begin
-            wr_data = 6'(code);
-            @(negedge clk);
+            drive(1'b1, 6'(code));
+            after_rise();
             expect_code(6'(code), $sformatf("back-to-back ascending write of %0d", code));
         end
         for (int code = 63; code >= 0; code--) begin
-            wr_data = 6'(code);
-            @(negedge clk);
+            drive(1'b1, 6'(code));
+            after_rise();
             expect_code(6'(code), $sformatf("back-to-back descending write of %0d", code));
         end
-        wr_en = 1'b0;
+        drive(1'b0, 6'd0);
+
+        // FALLING EDGE
+        // New data is put on the bus with wr_en high just after a rising edge, and must wait for the next one.
+        write_code(6'd9);
+        drive(1'b1, 6'd9);
+        after_rise();
+        wr_data = 6'd54;
+        @(negedge clk);
+        #1;
+        expect_code(6'd9, "falling edge with data 54 and wr_en high");
+        after_rise();
+        expect_code(6'd54, "rising edge after data 54");
+        drive(1'b0, 6'd54);
 
         // WRITE WITHOUT ENABLE
         write_code(6'd21);
-        @(negedge clk);
-        wr_data = 6'd42;
         repeat (4) begin
-            @(negedge clk);
+            drive(1'b0, 6'd42);
+            after_rise();
             expect_code(6'd21, "data 42 without wr_en");
         end
         write_code(6'd42);
-        @(negedge clk);
-        wr_data = 6'd21;
         repeat (4) begin
-            @(negedge clk);
+            drive(1'b0, 6'd21);
+            after_rise();
             expect_code(6'd42, "data 21 without wr_en");
         end
 
         // RESET DURING A WRITE
         // Reset falls a quarter period after a rising edge, while a write of 5 is held.
         write_code(6'd63);
-        @(negedge clk);
-        wr_en = 1'b1;
-        wr_data = 6'd5;
+        drive(1'b1, 6'd5);
         @(posedge clk);
         #(PERIOD / 4);
         rst_n = 1'b0;
@@ -118,15 +138,34 @@ module anira_trim_tb;
         count_unknown("reset during a write");
         expect_code(RESET_CODE, "reset asserted during a write");
         repeat (3) begin
-            @(negedge clk);
+            after_rise();
             expect_code(RESET_CODE, "write held off by reset");
         end
+        @(negedge clk);
+        #(PERIOD / 4);
         rst_n = 1'b1;
-        @(negedge clk);
+        after_rise();
         expect_code(6'd5, "write after reset release");
-        wr_en = 1'b0;
-        @(negedge clk);
+        drive(1'b0, 6'd5);
+        after_rise();
         expect_code(6'd5, "hold after the last write");
+
+        // UNKNOWN BUS
+        // An unknown wr_en may leave the code unknown, and reset must clear it.
+        drive(1'bx, 6'd5);
+        after_rise();
+        drive(1'b0, 6'd0);
+        #1;
+        rst_n = 1'b0;
+        #1;
+        count_unknown("reset after an unknown wr_en");
+        expect_code(RESET_CODE, "reset after an unknown wr_en");
+        @(negedge clk);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        after_rise();
+        count_unknown("reset released after an unknown wr_en");
+        expect_code(RESET_CODE, "reset released after an unknown wr_en");
 
         // RESULT
         $display("checks = %0d", checks);

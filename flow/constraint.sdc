@@ -7,10 +7,11 @@ set_clock_uncertainty 0.25 [get_clocks bus_clock]
 
 # BUS INPUTS
 # The bus register that drives wr_en and wr_data, and the reset controller that releases rst_n,
-# sit in the same clock domain and use up to 40 % of the period.
+# sit in the same clock domain and use up to 40 % of the period. The minimum is the kit's fastest
+# clock-to-output of a flip-flop (0.1 ns at the fast corner), so hold is repaired here, not assumed.
 set bus_inputs [get_ports {rst_n wr_en wr_data[*]}]
 set_input_delay -max [expr $clk_period * 0.4] -clock bus_clock $bus_inputs
-set_input_delay -min 1.0 -clock bus_clock $bus_inputs
+set_input_delay -min 0.1 -clock bus_clock $bus_inputs
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $bus_inputs
 
 # TRIM OUTPUTS

@@ -151,8 +151,9 @@ logic_bench row.
 two cores. The constraints are:
 
 - a 20 ns clock with 0.25 ns uncertainty,
-- rst_n, wr_en and wr_data arriving 8 ns (40 % of the period) after the edge at most and 1 ns at
-  least, driven by an sg13g2_buf_2,
+- rst_n, wr_en and wr_data arriving 8 ns (40 % of the period) after the edge at most, and 0.1 ns
+  at least (the kit's fastest flip-flop clock-to-output at the fast corner), driven by an
+  sg13g2_buf_2,
 - a 4 ns output budget for the wire to the level shifters, and 10 fF on each output,
 - a derate of 0.95 on early and 1.05 on late paths.
 
@@ -182,13 +183,15 @@ with an estimated 2 fF on every net, into `spice/anira_trim.spice` (`make netlis
 takes the cells' transistor netlists from the kit, on sg13_lv MOS at the corner's process. This
 netlist has no port buffers, clock buffers or hold delay cells, which the flow adds to its own
 copy. In `benches/trim_write.sp` the bus signals reach the register through 200 ohm with 1 ns
-edges. Reset is released at 2 us, and single clock edges at 10, 20 and 30 us write codes 0, 63 and
-32. VREF is read against the selected tap 0.1 us before each write and at the end. The figures are
+edges. Reset is released at 2 us, and single clock edges at 10 to 60 us write codes 0, 63, 32, 25,
+42 and 20. Between the writes, clock edges with wr_en low and the complement of the code on the bus
+must leave the code alone. Codes 25, 42 and 20 give each trim line its own pattern, so that swapped
+lines show. VREF is read against the selected tap 0.1 us before each write and at the end. The figures are
 from `signoff sim signoff/anira.toml trim_write --corner X` on commit 86b6208 (the 3.6 V row at
 slow with `--at vdd=3.6`), with the extracted core and the other blocks as schematics. The limit is
 1 mV.
 
-| Corner | VDDA | VREF less the selected tap, worst of the four reads |
+| Corner | VDDA | VREF less the selected tap, worst of the seven reads |
 |---|---|---|
 | tt | 3.3 V | 0.0020 mV |
 | slow | 2.7 V | 0.0024 mV |

@@ -133,3 +133,65 @@ present one.
      - Each block's shortest bench runs at ss cold with 3.6 V, ff hot with 2.7 V, ss with bcs and
        ff with wcs passives at both supplies, and with VDDD held at 0 V through the ramp.
      - ``make crossings``; the results are in the note "Crossings"
+
+Review of the trim register and its flow
+----------------------------------------
+
+The register, its testbench, its flow and the trim-write bench were read, and run with slips
+planted by hand (a falling-edge register, swapped and stuck bits, a synchronous reset, a missing
+wr_en, other reset values) and with the flow's minimum input delay swept. Each case below held for
+the first version, and the fix is in the present one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A register written on the falling clock edge passed the testbench, the flow and the
+       trim-write bench, because the testbench changed its inputs and checked on the falling edge,
+       and wr_en fell with the clock in the trim-write bench.
+     - risks a row
+     - Inputs change a quarter period after the falling edge and are checked 1 ns after the
+       rising edge, one case puts new data on the bus just after a rising edge and expects the
+       falling edge to leave the code alone, and wr_en falls 5 ns after the clock. The
+       falling-edge register now gives 259 failures.
+     - ``logic``; the planted fault ``trim_falling_edge``
+   * - Hold at the bus inputs was met only by a minimum input delay of 1 ns, which nothing backed.
+       With 0.1 ns, the kit's fastest flip-flop clock-to-output, hold read -0.17 ns at fast.
+     - risks a row
+     - The minimum is 0.1 ns, with its reason in the constraints, and the flow repairs hold
+       against it.
+     - ``flow_hold_slow`` and ``flow_hold_fast``
+   * - The testbench never drove an unknown input, so it could not show that reset clears an
+       unknown code written through the bus.
+     - minor
+     - An edge with wr_en unknown is followed by a reset that must give code 32 with no unknown
+       bit.
+     - ``logic_reset``
+   * - The trim-write bench could not see swapped trim lines among TRIM0 to TRIM4, or a register
+       that ignores wr_en, because codes 0, 63 and 32 have equal low bits and every edge wrote.
+     - minor
+     - Codes 25, 42 and 20 follow, which give each line its own pattern, and an edge with wr_en
+       low and the code's complement on the bus comes between writes. TRIM1 and TRIM3 swapped at
+       the register now read 21 mV off the tap.
+     - ``trim_write`` and ``trim_write_crossing``
+   * - The netlist in the trim-write bench is the synthesised register. The flow's routed copy
+       adds port buffers, a clock buffer and hold delay cells.
+     - minor
+     - Kept. TRIM is static when VREF is read, and the added cells change only edge times.
+       The README says which netlist the bench simulates.
+     - ``trim_write`` at every corner
+   * - The plan had the register's gate netlist drive TRIM in the start-up bench as well. The
+       start-up bench still drives TRIM from sources through 1 kohm.
+     - minor
+     - Kept. The register holds the reset code while VDDA ramps, and the level shifters rest on
+       the same code while VDDD is absent, which the VDDD-late crossing covers. The register's
+       own drive is covered by the trim-write bench at every corner.
+     - ``trim_write``; the VDDD-late runs in the note "Crossings"
+   * - The testbench printed times in picoseconds labelled as nanoseconds.
+     - minor
+     - The time format is set to nanoseconds.
+     - ``logic`` with a planted fault, read in its log

@@ -187,9 +187,9 @@ the first version, and the fix is in the present one.
    * - The plan had the register's gate netlist drive TRIM in the start-up bench as well. The
        start-up bench still drives TRIM from sources through 1 kohm.
      - minor
-     - Kept. The register holds the reset code while VDDA ramps, and the level shifters rest on
-       the same code while VDDD is absent, which the VDDD-late crossing covers. The register's
-       own drive is covered by the trim-write bench at every corner.
+     - Kept. The start-up rows run at codes 0 and 63, which bracket every code that the
+       register can hold, and TRIM is static during start-up. The register's own drive is
+       simulated in the trim-write bench at every corner.
      - ``trim_write``; the VDDD-late runs in the note "Crossings"
    * - The testbench printed times in picoseconds labelled as nanoseconds.
      - minor

@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout demo magic reach crossings test pytest signoff clean
+.PHONY: all netlists layout demo magic reach crossings population test pytest signoff clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ reach: netlists
 # the blocks' shortest benches once at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# 1,000 model parts a corner through the trim and the temperature sweep, on the extracted core
+population: netlists layout
+	signoff extract signoff/anira_core.toml bg_core
+	$(PYTHON) scripts/population.py
 
 test: pytest signoff
 

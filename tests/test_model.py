@@ -1,0 +1,235 @@
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from anira import model
+from anira.model import FitError
+from anira.ngspice import simulate
+
+CASES = __import__("pathlib").Path(__file__).with_name("cases")
+TEMPS = np.arange(-40, 126, 5.0)
+CURRENTS = np.array(model.CURRENTS)
+DIODE = {"vg0": 1.01, "vbe0": 0.665, "xti": 1.7, "kt2": -4e-3, "nf": 1.023, "tnf": 1.7e-4, "rs": 40.0}
+
+
+def diode_grid(params=DIODE, scale=1.0):
+    grid_t, grid_i = np.meshgrid(TEMPS, CURRENTS, indexing="ij")
+    return model.vbe(params, grid_t, grid_i / scale)
+
+
+# DIODE
+
+def test_diode_fit_returns_the_parameters_it_was_made_from():
+    params, worst = model.fit_vbe(TEMPS, CURRENTS, diode_grid())
+    for name, value in DIODE.items():
+        assert params[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+    assert worst < 1e-9
+
+
+def test_diode_is_the_reference_voltage_at_the_reference_current_and_temperature():
+    assert float(model.vbe(DIODE, model.TNOM, model.I0)) == pytest.approx(0.665 + 40e-6, abs=1e-12)
+    # one decade of current is NF VT ln 10, about 60 mV at 27 C
+    step = model.vbe(DIODE, 27, 10e-6) - model.vbe(DIODE, 27, 1e-6) - 40 * 9e-6
+    assert step == pytest.approx(1.023 * 0.025865 * np.log(10), rel=1e-3)
+
+
+def test_diode_falls_with_temperature():
+    cold, hot = model.vbe(DIODE, [-40, 125], 4e-6)
+    assert cold - hot == pytest.approx(0.21, abs=0.02)
+
+
+@pytest.mark.parametrize("volts", [None, [[0.7]], "abc"])
+def test_garbled_diode_data_fail(volts):
+    with pytest.raises(FitError):
+        model.fit_vbe(TEMPS, CURRENTS, volts)
+
+
+def test_diode_data_with_a_nan_fail():
+    volts = diode_grid()
+    volts[3, 2] = np.nan
+    with pytest.raises(FitError, match="non-finite"):
+        model.fit_vbe(TEMPS, CURRENTS, volts)
+
+
+def test_diode_data_that_are_not_a_diode_fail():
+    with pytest.raises(FitError, match="NF"):
+        model.fit_vbe(TEMPS, CURRENTS, 2 * diode_grid())
+
+
+# R1
+
+def vb_grid(r1, units):
+    grid_t, grid_i = np.meshgrid(TEMPS, CURRENTS, indexing="ij")
+    return r1 * grid_i + model.vbe(DIODE, grid_t, grid_i / units)
+
+
+def test_r1_is_found_from_the_second_branch():
+    found = model.fit_r1(TEMPS, CURRENTS, vb_grid(13.7e3, 8), DIODE)
+    assert found == pytest.approx(np.full(TEMPS.size, 13.7e3), rel=1e-6)
+
+
+def test_r1_does_not_see_the_emitter_ratio():
+    # seven units where eight are stated move R1 only by RS (1/7 - 1/8), about 0.7 ohm
+    found = model.fit_r1(TEMPS, CURRENTS, vb_grid(13.7e3, 7), DIODE)
+    assert np.abs(found - 13.7e3).max() < 1.0
+
+
+def test_r1_with_one_current_fails():
+    with pytest.raises(FitError):
+        model.fit_r1(TEMPS, CURRENTS[:1], vb_grid(13.7e3, 8)[:, :1], DIODE)
+
+
+# RESISTORS AND TEMPERATURE TERMS
+
+def test_tc_fit_returns_value_and_both_coefficients():
+    values = model.resistance(13.7e3, 1.5e-4, -4e-7, TEMPS)
+    r0, tc1, tc2 = model.fit_tc(TEMPS, values)
+    assert (r0, tc1, tc2) == pytest.approx((13.7e3, 1.5e-4, -4e-7), rel=1e-6)
+
+
+def test_tc_fit_keeps_the_sign_of_a_falling_resistor():
+    _, tc1, _ = model.fit_tc(TEMPS, model.resistance(1e3, -9.5e-4, 0, TEMPS))
+    assert tc1 == pytest.approx(-9.5e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [None, [1.0, 2.0], np.full(TEMPS.size, -1.0)])
+def test_bad_resistances_fail(values):
+    with pytest.raises(FitError):
+        model.fit_tc(TEMPS, values)
+
+
+def test_base_share_follows_a_power_of_temperature():
+    kelvin = TEMPS + 273.15
+    share = 1.6e-3 * (kelvin / model.T0) ** 1.9
+    current = np.full(TEMPS.size, 4e-6)
+    assert model.fit_base_share(TEMPS, share * current, current) == pytest.approx((1.6e-3, 1.9), rel=1e-6)
+
+
+def test_base_current_larger_than_a_tenth_fails():
+    current = np.full(TEMPS.size, 4e-6)
+    with pytest.raises(FitError, match="share"):
+        model.fit_base_share(TEMPS, current, current)
+
+
+def test_offset_fit_separates_temperature_and_supply():
+    truth = {"vos0": -4e-6, "vos1": 2e-8, "vos2": -3e-10, "vos3": 1e-12, "psr0": 3e-6, "psr1": -1e-8}
+    supplies = np.array([2.7, 3.3])
+    delta = TEMPS - 27
+    offsets = [truth["vos0"] + truth["vos1"] * delta + truth["vos2"] * delta ** 2 + truth["vos3"] * delta ** 3
+               + (supply - 3.3) * (truth["psr0"] + truth["psr1"] * delta) for supply in supplies]
+    found = model.fit_offset(TEMPS, supplies, offsets)
+    for name, value in truth.items():
+        assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-15), name
+
+
+def test_offset_at_one_supply_fails():
+    with pytest.raises(FitError, match="2 distinct supplies"):
+        model.fit_offset(TEMPS, [3.3, 3.3], np.zeros((2, TEMPS.size)))
+
+
+# SMALL SIGNAL
+
+def test_poles_and_zero_are_found_and_ordered():
+    freqs = np.logspace(0, 8, 81)
+    response = 2e-4 * (1 + 1j * freqs / 3e3) / ((1 + 1j * freqs / 4e5) * (1 + 1j * freqs / 2e4))
+    fz, fp1, fp2 = model.fit_poles(freqs, response)
+    assert fz == pytest.approx(3e3, rel=0.05)
+    assert fp1 == pytest.approx(2e4, rel=0.05)
+    assert fp2 == pytest.approx(4e5, rel=0.05)
+
+
+def test_poles_of_a_garbled_response_fail():
+    freqs = np.logspace(0, 8, 81)
+    with pytest.raises(FitError):
+        model.fit_poles(freqs, np.full(80, 1e-4))
+    with pytest.raises(FitError):
+        model.fit_poles(freqs[::-1], np.full(81, 1e-4))
+
+
+def test_source_resistance_passes_through_the_three_codes():
+    found = model.fit_source_resistance([0, 32, 63], [57e3, 55e3, 36e3])
+    x = np.array([0, 32, 63]) / 63
+    assert found[0] + found[1] * x + found[2] * x ** 2 == pytest.approx([57e3, 55e3, 36e3], rel=1e-9)
+
+
+def test_source_resistance_with_two_codes_fails():
+    with pytest.raises(FitError):
+        model.fit_source_resistance([0, 63, 63], [57e3, 36e3, 36e3])
+
+
+# COMPARISON AND TABLES
+
+def test_worst_difference_is_the_largest_in_either_order():
+    assert model.worst_difference([1.0, 1.0, 1.0], [1.0, 1.003, 0.998]) == pytest.approx(0.003)
+    assert model.worst_difference([1.0, 1.003, 0.998], [1.0, 1.0, 1.0]) == pytest.approx(0.003)
+    assert model.worst_difference([1.0, 1.0], [0.995, 1.002]) == pytest.approx(0.005)
+
+
+def test_worst_difference_of_unequal_lengths_fails():
+    with pytest.raises(FitError):
+        model.worst_difference([1.0, 1.0], [1.0])
+
+
+def test_table_is_read_as_scale_and_values():
+    scale, values = model.read_columns(CASES / "wrdata_two_vectors.txt", 2)
+    assert list(scale) == [125.0, 120.0, 115.0]
+    assert values[:, 1] == pytest.approx([1.0402, 1.0404, 1.0405])
+
+
+def test_table_with_other_columns_fails():
+    with pytest.raises(FitError, match="columns"):
+        model.read_columns(CASES / "wrdata_two_vectors.txt", 3)
+
+
+@pytest.mark.parametrize("text", ["125 0.5 abc\n", "125 0.5 nan\n", "125 0.5\n120 0.4 1.0\n"])
+def test_garbled_table_fails(tmp_path, text):
+    table = tmp_path / "table.txt"
+    table.write_text(text)
+    with pytest.raises(FitError):
+        model.read_columns(table, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FitError, match="not written"):
+        model.read_columns(tmp_path / "absent.txt", 1)
+
+
+# THE VERILOG-A MODEL
+
+def test_model_states_the_emitter_ratio_as_a_constant():
+    text = model.MODEL.read_text()
+    stated = re.findall(r"^\s*localparam\s+real\s+N\s*=\s*([0-9.]+)\s*;", text, re.M)
+    assert [float(value) for value in stated] == [model.EMITTER_RATIO]
+    assert not re.search(r"^\s*parameter\s+real\s+N\b", text, re.M)
+
+
+def test_model_uses_no_discrete_time_function():
+    text = re.sub(r"//.*", "", model.MODEL.read_text())
+    for word in ("cross", "timer", "transition", "idtmod", "absdelay"):
+        assert not re.search(rf"\b{word}\s*\(", text), word
+
+
+def test_model_card_with_a_nan_fails():
+    with pytest.raises(FitError, match="VOS0"):
+        model.model_card("part", {"R1": 13.7e3, "VOS0": float("nan")})
+
+
+def test_model_deck_refuses_a_code_past_63():
+    with pytest.raises(FitError, match="64"):
+        model.model_deck("anira.osdi", [({}, 64)], 3.3, 1.2, "op")
+
+
+@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
+def test_compiled_model_reads_the_code_from_the_pins(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    osdi = model.compile_model(tmp_path)
+    parts = [({}, 0), ({}, 1), ({}, 32), ({}, 63)]
+    analysis = "op\n" + "\n".join(f"let v{index} = v(vref{index})\nprint v{index}" for index in range(4))
+    values = simulate(model.model_deck(osdi, parts, 3.3, 1.08, analysis), tmp_path, "codes")
+    volts = [values[f"v{index}"] for index in range(4)]
+    # one step between codes 0 and 1, 63 steps of near 3.5 mV from 0 to 63, code 32 near 1.04 V
+    assert 2.5e-3 < volts[1] - volts[0] < 4.5e-3
+    assert volts[3] - volts[0] == pytest.approx(63 * (volts[1] - volts[0]), rel=0.02)
+    assert volts[2] == pytest.approx(1.042, abs=0.01)

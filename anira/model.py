@@ -155,21 +155,16 @@ def fit_base_share(temps_c, base, diode_current):
     return float(math.exp(level)), float(slope)
 
 
-def fit_offset(temps_c, supplies, offsets):
-    """Vos(T, V) = VOS0 + VOS1 dT + VOS2 dT^2 + VOS3 dT^3 + (V - 3.3)(PSR0 + PSR1 dT), dT = T - TNOM."""
+def fit_offset(temps_c, offsets):
+    """Vos(T) = VOS0 + VOS1 dT + VOS2 dT^2 + VOS3 dT^3, dT = T - TNOM, at one supply."""
     temps = _array("temps_c", temps_c, 1)
-    supplies = _array("supplies", supplies, 1)
-    offsets = _array("offsets", offsets, 2)
-    if offsets.shape != (supplies.size, temps.size):
-        raise FitError(f"offsets has shape {offsets.shape}, not {supplies.size} supplies by {temps.size} temperatures")
-    if np.unique(supplies).size < 2:
-        raise FitError("the supply slope needs at least 2 distinct supplies")
-    grid_v, grid_t = np.meshgrid(supplies, temps - TNOM, indexing="ij")
-    step = grid_v - 3.3
-    matrix = np.column_stack([c.ravel() for c in (np.ones_like(grid_t), grid_t, grid_t ** 2, grid_t ** 3,
-                                                  step, step * grid_t)])
-    solution, *_ = np.linalg.lstsq(matrix, offsets.ravel(), rcond=None)
-    return dict(zip(("vos0", "vos1", "vos2", "vos3", "psr0", "psr1"), map(float, solution)))
+    offsets = _array("offsets", offsets, 1)
+    if temps.size != offsets.size:
+        raise FitError(f"temps_c has {temps.size} values but offsets has {offsets.size}")
+    if np.unique(temps).size < 5:
+        raise FitError("the offset fit needs at least 5 distinct temperatures")
+    solution = np.polyfit(temps - TNOM, offsets, 3)[::-1]
+    return dict(zip(("vos0", "vos1", "vos2", "vos3"), map(float, solution)))
 
 
 # SMALL SIGNAL
@@ -224,6 +219,20 @@ def fit_source_resistance(codes, ohms):
     return float(c0), float(c1), float(c2)
 
 
+# SPREAD
+
+def area_sigma(v0_sigma, per_area, from_offset):
+    """Sigma of Q1's relative area that, with the offset's share, gives the measured V0 sigma."""
+    for name, value in (("v0_sigma", v0_sigma), ("per_area", per_area), ("from_offset", from_offset)):
+        if value is None or not math.isfinite(float(value)):
+            raise FitError(f"{name} = {value!r} is not a finite number")
+    if v0_sigma < 0 or from_offset < 0:
+        raise FitError("a sigma must not be negative")
+    if per_area == 0:
+        raise FitError("V0 does not move with Q1's area")
+    return math.sqrt(max(v0_sigma ** 2 - from_offset ** 2, 0.0)) / abs(per_area)
+
+
 # COMPARISON
 
 def worst_difference(first, second):
@@ -260,6 +269,10 @@ CURRENTS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 6e-6, 8e-6)
 HOT, COLD, STEP = 125, -40, 5
 SWEEP = f"dc temp {HOT} {COLD} {-STEP}"
 TEMPS = [HOT - STEP * index for index in range((HOT - COLD) // STEP + 1)]
+# The fits take every third point of the sweep, which keeps the block deck's 16 cores to a minute.
+FIT_STEP = 15
+FIT_SWEEP = f"dc temp {HOT} {COLD} {-FIT_STEP}"
+FIT_TEMPS = TEMPS[::FIT_STEP // STEP]
 TAPS = 64
 LOW, HIGH = 0.7, 1.25    # volts on the resistor chain, near VA and VTOP in operation
 
@@ -290,7 +303,7 @@ def block_deck(header, netlist, supply):
     vectors = ([f"v(qa{index})" for index in range(len(CURRENTS))]
                + [f"v(rb{index})" for index in range(len(CURRENTS))]
                + ["i(Vat)", "i(Vbt)", "v(ba)", "i(Vkm)", "v(ka)"] + [f"v(ak{k})" for k in range(TAPS)])
-    lines += [".control", "set numdgt=10", "set wr_singlescale", SWEEP, "wrdata blocks.txt " + " ".join(vectors),
+    lines += [".control", "set numdgt=10", "set wr_singlescale", FIT_SWEEP, "wrdata blocks.txt " + " ".join(vectors),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -299,7 +312,7 @@ def fit_blocks(table):
     """Diode, resistors and base-current share from the columns of the block deck."""
     temps, columns = table
     count = len(CURRENTS)
-    if list(np.round(temps, 6)) != TEMPS:
+    if list(np.round(temps, 6)) != FIT_TEMPS:
         raise FitError("the block sweep's temperatures are not the ones asked")
     q1 = columns[:, :count]
     vb = columns[:, count:2 * count]
@@ -331,12 +344,12 @@ def fit_blocks(table):
 # WHOLE REFERENCE
 
 def offset_deck(reference, supply):
-    analysis = "\n".join(["set wr_singlescale", SWEEP, "let vos = v(xdut.va) - v(xdut.vb)", "wrdata offset.txt vos"])
+    analysis = "\n".join(["set wr_singlescale", FIT_SWEEP, "let vos = v(xdut.va) - v(xdut.vb)", "wrdata offset.txt vos"])
     return reference.deck(32, 27, supply, analysis)
 
 
 def supply_deck(reference, temp, supply):
-    analysis = "\n".join(["set wr_singlescale", "ac dec 10 1 100meg", "let ratio = v(VREF) / v(VDDA)",
+    analysis = "\n".join(["set wr_singlescale", "ac dec 10 0.1 100meg", "let ratio = v(VREF) / v(VDDA)",
                           "let re = real(ratio)", "let im = imag(ratio)", "wrdata supply.txt re im"])
     deck = reference.deck(32, temp, supply, analysis)
     if "Vsupply supply 0 {vdd}" not in deck:
@@ -353,10 +366,12 @@ def output_deck(reference, code, temp, supply):
 
 
 def fit_supply(freqs, re_im):
-    """Poles and zero of the supply response, and its magnitude at the first frequency."""
+    """Poles and zero of the supply response, and its signed DC gain from the first frequency."""
     response = re_im[:, 0] + 1j * re_im[:, 1]
+    if abs(response[0].imag) > 0.05 * abs(response[0]):
+        raise FitError("the supply response is not flat at the first frequency")
     fz, fp1, fp2 = fit_poles(freqs, response)
-    return {"FZ": fz, "FP1": fp1, "FP2": fp2}, float(abs(response[0]))
+    return {"PSR": float(response[0].real), "FZ": fz, "FP1": fp1, "FP2": fp2}
 
 
 # MODEL RUN
@@ -414,23 +429,21 @@ def characterise(reference, folder, supply, temp):
     params, figures = fit_blocks(read_columns(folder / "blocks.txt", 2 * len(CURRENTS) + 5 + TAPS))
     params = {key.upper(): value for key, value in params.items()}
 
-    # OFFSET AT TWO SUPPLIES
-    supplies = sorted({supply, 3.3} if supply != 3.3 else {3.3, 3.6})
-    offsets = []
-    for level in supplies:
-        simulate(offset_deck(reference, level), folder, f"offset_{level:g}")
-        temps, columns = read_columns(folder / "offset.txt", 1)
-        if list(temps.round(6)) != TEMPS:
-            raise FitError("the offset sweep's temperatures are not the ones asked")
-        offsets.append(columns[:, 0])
-    params.update({key.upper(): value for key, value in fit_offset(temps, supplies, offsets).items()})
+    # OFFSET AT THE CORNER'S SUPPLY
+    simulate(offset_deck(reference, supply), folder, "offset")
+    temps, columns = read_columns(folder / "offset.txt", 1)
+    if list(temps.round(6)) != FIT_TEMPS:
+        raise FitError("the offset sweep's temperatures are not the ones asked")
+    params.update({key.upper(): value for key, value in fit_offset(temps, columns[:, 0]).items()})
 
     # SUPPLY RESPONSE AND SOURCE RESISTANCE
+    # The DC supply rejection is the AC run's, about the corner's supply, since the offset's own
+    # supply slope is a few microvolts and near the solver's tolerance.
     simulate(supply_deck(reference, temp, supply), folder, "supply")
     freqs, columns = read_columns(folder / "supply.txt", 2)
-    poles, measured = fit_supply(freqs, columns)
-    params.update(poles)
-    figures["psrr_dc_db"] = -20 * math.log10(measured)
+    params.update(fit_supply(freqs, columns))
+    params["VDD0"] = supply
+    figures["psrr_dc_db"] = -20 * math.log10(abs(params["PSR"]))
     codes, ohms = [0, 32, 63], []
     for code in codes:
         values = simulate(output_deck(reference, code, temp, supply), folder, f"output_{code}")

@@ -17,54 +17,53 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     localparam real I0 = 1e-6;
 
     // DIODE, ONE npn13G2 UNIT
-    parameter real TNOM = 27.0;
-    parameter real VG0 = 1.0128;
-    parameter real VBE0 = 0.6653;           // at I0 and TNOM
-    parameter real XTI = 1.72;
-    parameter real KT2 = -3.9e-3;           // 1/K
-    parameter real NF = 1.0233;
-    parameter real TNF = 1.71e-4;           // 1/K
-    parameter real RS = 39.0;               // ohm
-    parameter real AREA1 = 1.0 from (0:inf);    // Q1 against one unit
-    parameter real AREA2 = 1.0 from (0:inf);    // each Q2 unit against one unit
+    parameter real TNOM = 27.0;                     // C
+    parameter real VG0 = 1.0108;
+    parameter real VBE0 = 0.66531;                  // at I0 and TNOM
+    parameter real XTI = 1.884;
+    parameter real KT2 = -3.625e-3;                 // 1/K
+    parameter real NF = 1.02339;
+    parameter real TNF = 1.688e-4;                  // 1/K
+    parameter real RS = 29.3;                       // ohm
+    parameter real AREA1 = 1.0 from (0:inf);        // Q1 against one unit
+    parameter real AREA2 = 1.0 from (0:inf);        // each Q2 unit against one unit
 
     // BASE CURRENT OF THE BIAS COPY, AS A SHARE OF Q1's CURRENT
-    parameter real KB = 1.6e-3;
-    parameter real XKB = 1.9;
+    parameter real KB = 1.327e-3;
+    parameter real XKB = 1.97;
 
-    // RESISTORS, R(T) = R (1 + TC1 dT + TC2 dT^2)
-    parameter real R1 = 13.78e3 from (0:inf);
-    parameter real R1TC1 = 0;
-    parameter real R1TC2 = 0;
-    parameter real RBASE = 56.8e3 from (0:inf);    // VA to tap 0
-    parameter real RBASETC1 = 0;
-    parameter real RBASETC2 = 0;
-    parameter real RSTEP = 0.874e3 from (0:inf);   // one tap to the next
-    parameter real RSTEPTC1 = 0;
-    parameter real RSTEPTC2 = 0;
-    parameter real RTOP = 27.6e3 from (0:inf);     // tap 63 to VTOP
-    parameter real RTOPTC1 = 0;
-    parameter real RTOPTC2 = 0;
-    parameter real R2B = 139.6e3 from (0:inf);
-    parameter real R2BTC1 = 0;
-    parameter real R2BTC2 = 0;
+    // RESISTORS, R (1 + TC1 dT + TC2 dT^2)
+    parameter real R1 = 13.766e3 from (0:inf);
+    parameter real R1TC1 = 1.638e-4;
+    parameter real R1TC2 = 4.38e-7;
+    parameter real RBASE = 56.817e3 from (0:inf);   // VA to tap 0
+    parameter real RBASETC1 = 1.631e-4;
+    parameter real RBASETC2 = 3.98e-7;
+    parameter real RSTEP = 874.9 from (0:inf);      // one tap to the next
+    parameter real RSTEPTC1 = 1.252e-4;
+    parameter real RSTEPTC2 = 3.84e-7;
+    parameter real RTOP = 27.536e3 from (0:inf);    // tap 63 to VTOP
+    parameter real RTOPTC1 = 1.643e-4;
+    parameter real RTOPTC2 = 3.98e-7;
+    parameter real R2B = 139.429e3 from (0:inf);
+    parameter real R2BTC1 = 1.639e-4;
+    parameter real R2BTC2 = 3.98e-7;
 
-    // AMPLIFIER OFFSET, V(VA) - V(VB)
-    parameter real VOS0 = 0;
-    parameter real VOS1 = 0;                // V/K
-    parameter real VOS2 = 0;
-    parameter real VOS3 = 0;
-    parameter real PSR0 = 0;                // V/V of supply
-    parameter real PSR1 = 0;
+    // AMPLIFIER OFFSET, V(VA) - V(VB), AT VDD0
+    parameter real VOS0 = -3.71e-6;
+    parameter real VOS1 = 6.48e-9;                  // V/K
+    parameter real VOS2 = -7.68e-11;
+    parameter real VOS3 = -1.82e-12;
+
+    // SUPPLY REJECTION AND OUTPUT
     parameter real VDD0 = 3.3;
-
-    // SUPPLY-REJECTION SHAPE AND OUTPUT
-    parameter real FZ = 1e4 from (0:inf);
-    parameter real FP1 = 1e5 from (0:inf);
-    parameter real FP2 = 1e7 from (0:inf);
-    parameter real ROUT0 = 57e3 from (0:inf);
-    parameter real ROUT1 = 0;
-    parameter real ROUT2 = 0;
+    parameter real PSR = 6.40e-5;                   // DC change of VREF per volt of VDDA
+    parameter real FZ = 36.3 from (0:inf);          // Hz
+    parameter real FP1 = 74.1e3 from (0:inf);
+    parameter real FP2 = 1.35e6 from (0:inf);
+    parameter real ROUT0 = 57.36e3 from (0:inf);    // ohm, at code 0
+    parameter real ROUT1 = 11.41e3;
+    parameter real ROUT2 = -32.33e3;
 
     // TRIM INPUTS
     // There is no VDDD pin, so the pins are compared with a fixed level at half of 1.2 V.
@@ -79,7 +78,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         real current, temp, vt, nft;
         diode = VG0 * (1 - temp / (TNOM + `P_CELSIUS0)) + VBE0 * temp / (TNOM + `P_CELSIUS0)
                 - XTI * vt * ln(temp / (TNOM + `P_CELSIUS0)) + KT2 * vt * (temp - TNOM - `P_CELSIUS0)
-                + nft * vt * ln(current / 1e-6) + RS * current;
+                + nft * vt * ln(current / I0) + RS * current;
     endfunction
 
     analog begin
@@ -100,11 +99,11 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         kb = KB * pow($temperature / (TNOM + `P_CELSIUS0), XKB);
 
         // SUPPLY PATH
-        // The offset follows the supply through the loop's zero and two poles; at DC it is the fitted slope.
+        // The supply reaches VREF through the loop's zero and two poles, unit gain at DC.
         I(zero) <+ V(zero) + ddt(V(zero)) / (`M_TWO_PI * FP1) - V(VDDA, VSSA) - ddt(V(VDDA, VSSA)) / (`M_TWO_PI * FZ);
         I(pole) <+ V(pole) + ddt(V(pole)) / (`M_TWO_PI * FP2) - V(zero);
         supply = V(pole) - VDD0;
-        vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt + supply * (PSR0 + PSR1 * dt);
+        vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
 
         // BRANCH CURRENTS
         // The amplifier holds VA - VB at vos, so VTOP gives R2A IA = R2B IB - vos, and IA is Q1's
@@ -121,7 +120,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         I(lnib) <+ r1t * ib - (dvbe - vos);
 
         // OUTPUT TAP
-        vref = vbe1 + (rbase + code * rstep) * ia;
+        vref = vbe1 + (rbase + code * rstep) * ia + PSR * supply;
         rout = ROUT0 + ROUT1 * code / 63 + ROUT2 * (code / 63) * (code / 63);
         V(core, VSSA) <+ vref;
         I(core, VREF) <+ V(core, VREF) / rout;

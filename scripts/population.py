@@ -71,7 +71,7 @@ def spread(name, supply, temp, cells, params, osdi, folder):
     volts = read_batch(osdi, [(probe, 32) for probe in probes], folder, "sensitivity")
     per_area = (volts[1] - volts[0]) / 0.2
     from_offset = abs(volts[3] - volts[2]) / 2
-    area_sigma = float(np.sqrt(max(sigma ** 2 - from_offset ** 2, 0)) / abs(per_area))
+    area_sigma = model.area_sigma(sigma, per_area, from_offset)
     return readings, sigma, area_sigma, from_offset
 
 

@@ -113,20 +113,27 @@ def test_base_current_larger_than_a_tenth_fails():
         model.fit_base_share(TEMPS, current, current)
 
 
-def test_offset_fit_separates_temperature_and_supply():
-    truth = {"vos0": -4e-6, "vos1": 2e-8, "vos2": -3e-10, "vos3": 1e-12, "psr0": 3e-6, "psr1": -1e-8}
-    supplies = np.array([2.7, 3.3])
+def test_offset_fit_returns_its_cubic():
+    truth = {"vos0": -4e-6, "vos1": 2e-8, "vos2": -3e-10, "vos3": 1e-12}
     delta = TEMPS - 27
-    offsets = [truth["vos0"] + truth["vos1"] * delta + truth["vos2"] * delta ** 2 + truth["vos3"] * delta ** 3
-               + (supply - 3.3) * (truth["psr0"] + truth["psr1"] * delta) for supply in supplies]
-    found = model.fit_offset(TEMPS, supplies, offsets)
+    offsets = truth["vos0"] + truth["vos1"] * delta + truth["vos2"] * delta ** 2 + truth["vos3"] * delta ** 3
+    found = model.fit_offset(TEMPS, offsets)
     for name, value in truth.items():
-        assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-15), name
+        assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-18), name
 
 
-def test_offset_at_one_supply_fails():
-    with pytest.raises(FitError, match="2 distinct supplies"):
-        model.fit_offset(TEMPS, [3.3, 3.3], np.zeros((2, TEMPS.size)))
+def test_offset_at_few_temperatures_fails():
+    with pytest.raises(FitError, match="5 distinct"):
+        model.fit_offset([27, 27, 27, 27, 27], np.zeros(5))
+
+
+def test_supply_gain_keeps_its_sign():
+    freqs = np.logspace(0, 8, 81)
+    shape = (1 + 1j * freqs / 3e3) / ((1 + 1j * freqs / 4e5) * (1 + 1j * freqs / 2e4))
+    for gain in (-6e-5, 6e-5):
+        response = gain * shape
+        found = model.fit_supply(freqs, np.column_stack([response.real, response.imag]))
+        assert found["PSR"] == pytest.approx(gain, rel=1e-3)
 
 
 # SMALL SIGNAL
@@ -157,6 +164,24 @@ def test_source_resistance_passes_through_the_three_codes():
 def test_source_resistance_with_two_codes_fails():
     with pytest.raises(FitError):
         model.fit_source_resistance([0, 63, 63], [57e3, 36e3, 36e3])
+
+
+# SPREAD
+
+def test_area_sigma_takes_the_offset_share_out_in_quadrature():
+    # 5 mV of V0 with 3 mV from the offset leaves 4 mV, at -0.2 V per unit of area
+    assert model.area_sigma(5e-3, -0.2, 3e-3) == pytest.approx(0.02)
+    assert model.area_sigma(5e-3, 0.2, 3e-3) == pytest.approx(0.02)
+
+
+def test_area_sigma_is_zero_when_the_offset_explains_the_spread():
+    assert model.area_sigma(2e-3, -0.2, 3e-3) == 0
+
+
+@pytest.mark.parametrize("args", [(None, -0.2, 3e-3), (5e-3, 0, 3e-3), (float("nan"), -0.2, 3e-3), (-5e-3, -0.2, 0)])
+def test_area_sigma_of_garbled_input_fails(args):
+    with pytest.raises(FitError):
+        model.area_sigma(*args)
 
 
 # COMPARISON AND TABLES

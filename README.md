@@ -130,6 +130,37 @@ from LVS in the run named under Results).
 
 ![bg_core layout](doc/bg_core_layout.png)
 
+## Model
+
+`model/anira.va` is a Verilog-A model of the macro for OpenVAF, with the macro's pins (VDDA, VSSA,
+TRIM0 to TRIM5 and VREF, but no VDDD). It solves the core as the design is built. One unit
+npn13G2's VBE is written against temperature and current, and Q2 is eight such units, a ratio that
+the model states as a constant and never fits. R1 carries VBE1 - VBE2 less the amplifier's offset,
+which is NF VT ln 8 over R1 when the branch currents are equal. R2A and R2B set the ratio of the
+branch currents, and VREF is VBE1 plus the tap's share of R2A times Q1's branch current. Every
+resistor has its own TC1 and TC2, and the base current of the bias block's npn is added to Q1's
+branch. The amplifier's offset follows temperature and supply, and reaches the supply through one
+zero and two poles. VREF leaves through a source resistance that depends on the code. The trim
+pins are read as levels against 0.6 V, so the model has no events.
+
+The `model` bench fits every parameter at the corner it runs for, from runs that it makes itself
+through the sign-off's netlist:
+
+- Q1 alone at seven forced currents from 0.25 to 8 uA, for the VBE law and NF;
+- R1 and Q2 at the same currents, for R1, with only VBE's slope taken from Q1, so the emitter ratio
+  is never seen;
+- the resistor chain at VA and VTOP levels, for R2A, its taps and R2B with their TCs;
+- the bias block's npn on Q1's diode, for its base current;
+- the whole reference, for the offset V(va) - V(vb) at two supplies, the supply response from an
+  AC run, and the source resistance at codes 0, 32 and 63.
+
+No level of VREF or slope of its PTAT term is fitted from the whole reference. The bench then trims
+the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
+model at the same code, and prints the largest difference as `model.error_mv`, which the
+specification's model_agreement row holds to 1 mV. The planted fault `tests/faults/emitter_ratio.patch`
+gives Q2 seven units in the netlist and the layout alike, which LVS still matches and the bench
+must catch.
+
 ## Use
 
 Simulate the whole reference at the typical corner, trim it, and print VREF before and after:
@@ -141,18 +172,21 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
     make test
 
 `make layout` draws the core into `build/layout/bg_core.gds` and the picture in `doc/`, and
-`.ci/run` runs it before the tests. Three longer runs stay outside CI:
+`.ci/run` runs it before the tests. Four longer runs stay outside CI:
 
 - `make magic` reruns the typical sweep, some minutes on four cores.
 - `make reach` trims parts 86 mV either side of the magic voltage at each corner's process.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's
   ranges, about half an hour on five cores. Its results are in the note "Crossings" under `doc/`.
+- `make population` fits the model at each corner on the extracted core and trims and sweeps 1,000
+  model parts a corner. Its record is the note "Model population" under `doc/`.
 
 ## Requirements
 
 - `signoff`, the sign-off command, which must be on PATH. Only a last line of `SIGNOFF PASS` is
   signed off.
 - ngspice 45 with the OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- OpenVAF (`openvaf` on PATH), which compiles the model in every run of its bench.
 - Python 3 with numpy and pytest. The specification allows scipy as well, but nothing here imports
   it.
 - KLayout's Python module with the kit's PCells, for the layout. `$PYTHON_EXE` on this machine
@@ -165,10 +199,11 @@ Run the tests (the pytest suite, then `signoff run` on each configuration in `si
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `anira.spice`; `bg_core` and `bg_trim_switches` are typed out by the scripts beside them |
-| `benches/` | ngspice decks and the trim and drift command benches |
+| `benches/` | ngspice decks and the trim, drift and model command benches |
+| `model/` | the Verilog-A model of the macro |
 | `layout/` | the core's layout script |
-| `anira/` | trim procedure, measurements, ngspice runner and the generated calibration |
-| `scripts/` | typical sweep, trim reach, crossing runs, results table and demo |
+| `anira/` | trim procedure, measurements, model fits, ngspice runner and the generated calibration |
+| `scripts/` | typical sweep, trim reach, crossing runs, model population, results table and demo |
 | `signoff/` | sign-off configurations, locked limits, the crossing corners and the pending list |
 | `tests/` | pytest suite and the planted faults |
 | `doc/` | design review, trim procedure, crossings, failure notes and the layout picture |

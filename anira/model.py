@@ -260,10 +260,9 @@ def read_columns(path, count):
 
 
 # CHARACTERISATION
-# The blocks are simulated through the header and netlist of the run, and the model's parameters
-# fitted from them. The level of VREF comes only from Q1, the resistors, the bias copy's base
-# current and the amplifier's offset, none of which sees the emitter ratio; the whole reference
-# gives the offset and the small-signal figures.
+# The level of VREF is fitted only from Q1, the resistors, the bias copy's base current and the
+# amplifier's offset, none of which sees the emitter ratio. The whole reference gives the offset
+# and the small-signal figures, never a level or a slope of VREF.
 
 CURRENTS = (0.25e-6, 0.5e-6, 1e-6, 2e-6, 4e-6, 6e-6, 8e-6)
 HOT, COLD, STEP = 125, -40, 5
@@ -275,6 +274,7 @@ FIT_SWEEP = f"dc temp {HOT} {COLD} {-FIT_STEP}"
 FIT_TEMPS = TEMPS[::FIT_STEP // STEP]
 TAPS = 64
 LOW, HIGH = 0.7, 1.25    # volts on the resistor chain, near VA and VTOP in operation
+PROBE = 4e-6             # amps into Q1 beside the bias block's npn
 
 
 def _core(name, vtop, va, vb, taps):
@@ -298,7 +298,7 @@ def block_deck(header, netlist, supply):
               "", "* R2A AND R2B TOGETHER, VA LEFT ON Q1",
               f"Vbb bb 0 {LOW}", f"Vbt bt 0 {HIGH}", _core("cb", "bt", "ba", "bb", "bk"),
               "", "* BASE CURRENT OF THE BIAS COPY",
-              "Ik 0 ka 4u", "Ek kt 0 ka 0 1", _core("k", "kt", "ka", "kb", "kk"),
+              f"Ik 0 ka {PROBE:g}", "Ek kt 0 ka 0 1", _core("k", "kt", "ka", "kb", "kk"),
               "Vkm ka kba 0", "Xbias vdd 0 kba ktail kvpb kvpc kvnc bg_bias", ""]
     vectors = ([f"v(qa{index})" for index in range(len(CURRENTS))]
                + [f"v(rb{index})" for index in range(len(CURRENTS))]
@@ -336,8 +336,7 @@ def fit_blocks(table):
     for name, values in (("R1", r1), ("RBASE", start * r2a), ("RSTEP", slope * r2a),
                          ("RTOP", (1 - start - 63 * slope) * r2a), ("R2B", r2b)):
         params[name], params[name + "TC1"], params[name + "TC2"] = fit_tc(temps, values)
-    q1_current = 4e-6 - base
-    params["KB"], params["XKB"] = fit_base_share(temps, base, q1_current)
+    params["KB"], params["XKB"] = fit_base_share(temps, base, PROBE - base)
     return params, {"vbe_fit_uv": vbe_error * 1e6, "tap_line_ppm": tap_error * 1e6}
 
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from anira import model  # noqa: E402
 from anira.measure import box_drift_ppm  # noqa: E402
-from anira.ngspice import CELLS, Reference, SimulationError, kit_setup  # noqa: E402
+from anira.ngspice import CELLS, Reference, SimulationError, kit_setup, simulate  # noqa: E402
 from anira.trim import Calibration, TrimError, trim  # noqa: E402
 
 PARTS = 1000
@@ -56,7 +56,7 @@ def mismatch_header(folder, corner, seed):
     return path
 
 
-def spread(name, supply, temp, cells, params, osdi, folder):
+def spread(name, cells, params, osdi, folder):
     """Q1 area sigma that gives the model the V0 spread of the transistors' mismatch readings."""
     readings = []
     for seed in SEEDS:
@@ -82,7 +82,6 @@ def read_batch(osdi, parts, folder, name):
         chunk = parts[start:start + BATCH]
         analysis = "dc temp 27 27 1\nwrdata {0}.txt {1}".format(
             f"{name}_{start}", " ".join(f"v(vref{index})" for index in range(len(chunk))))
-        from anira.ngspice import simulate
         simulate(model.model_deck(osdi, chunk, 3.3, 1.2, analysis), folder, f"{name}_{start}")
         _, columns = model.read_columns(folder / f"{name}_{start}.txt", len(chunk))
         values += list(columns[0])
@@ -121,13 +120,11 @@ def trim_all(osdi, population, calibration, folder):
 
 
 def sweep_all(osdi, population, codes, supply, digital, folder):
-    drifts, spans = [], []
+    drifts = []
     for start in range(0, len(population), BATCH):
         parts = list(zip(population[start:start + BATCH], codes[start:start + BATCH]))
         temps, rows = model.sweep_model(osdi, parts, supply, digital, folder, f"sweep_{start}")
-        for row in rows:
-            drifts.append(box_drift_ppm(temps, row))
-            spans.append(row.max() - row.min())
+        drifts += [box_drift_ppm(temps, row) for row in rows]
     return np.array(drifts)
 
 
@@ -146,7 +143,7 @@ def run_corner(name, supply, temp, digital, calibration):
     params, _ = model.characterise(Reference(header, cells, folder), folder, supply, temp)
     osdi = model.compile_model(folder)
 
-    readings, v0_sigma, area_sigma, from_offset = spread(name, supply, temp, cells, params, osdi, folder)
+    readings, v0_sigma, area_sigma, from_offset = spread(name, cells, params, osdi, folder)
     rng = np.random.default_rng(20261225 + ["tt", "slow", "fast"].index(name))
     areas = np.clip(rng.normal(1, area_sigma, PARTS), 0.3, None)
     offsets = rng.normal(0, OFFSET_SIGMA, PARTS)

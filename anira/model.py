@@ -364,13 +364,19 @@ def output_deck(reference, code, temp, supply):
     return deck.replace("Cload VREF 0 10p", "Cload VREF 0 10p\nIprobe 0 VREF dc 0 ac 1")
 
 
-def fit_supply(freqs, re_im):
-    """Poles and zero of the supply response, and its signed DC gain from the first frequency."""
+def fit_supply(freqs, re_im, rout, cload=10e-12):
+    """Zero, poles and signed DC gain of the supply response, which was taken into the load.
+
+    The model puts its own ROUT in front of the load, so it also gets FL, a zero at the pole of
+    ROUT and the load, which takes that pole back out of the fitted shape.
+    """
+    if not (rout > 0 and cload > 0):
+        raise FitError("the load pole needs a positive source resistance and load")
     response = re_im[:, 0] + 1j * re_im[:, 1]
     if abs(response[0].imag) > 0.05 * abs(response[0]):
         raise FitError("the supply response is not flat at the first frequency")
     fz, fp1, fp2 = fit_poles(freqs, response)
-    return {"PSR": float(response[0].real), "FZ": fz, "FP1": fp1, "FP2": fp2}
+    return {"PSR": float(response[0].real), "FZ": fz, "FP1": fp1, "FP2": fp2, "FL": 1 / (2 * math.pi * rout * cload)}
 
 
 # MODEL RUN
@@ -435,20 +441,20 @@ def characterise(reference, folder, supply, temp):
         raise FitError("the offset sweep's temperatures are not the ones asked")
     params.update({key.upper(): value for key, value in fit_offset(temps, columns[:, 0]).items()})
 
-    # SUPPLY RESPONSE AND SOURCE RESISTANCE
+    # SOURCE RESISTANCE AND SUPPLY RESPONSE
     # The DC supply rejection is the AC run's, about the corner's supply, since the offset's own
     # supply slope is a few microvolts and near the solver's tolerance.
-    simulate(supply_deck(reference, temp, supply), folder, "supply")
-    freqs, columns = read_columns(folder / "supply.txt", 2)
-    params.update(fit_supply(freqs, columns))
-    params["VDD0"] = supply
-    figures["psrr_dc_db"] = -20 * math.log10(abs(params["PSR"]))
     codes, ohms = [0, 32, 63], []
     for code in codes:
         values = simulate(output_deck(reference, code, temp, supply), folder, f"output_{code}")
         ohms.append(number(values, "rout", f"output_{code}"))
         figures[f"rout{code}_kohm"] = ohms[-1] / 1e3
     params["ROUT0"], params["ROUT1"], params["ROUT2"] = fit_source_resistance(codes, ohms)
+    simulate(supply_deck(reference, temp, supply), folder, "supply")
+    freqs, columns = read_columns(folder / "supply.txt", 2)
+    params.update(fit_supply(freqs, columns, ohms[codes.index(32)]))
+    params["VDD0"] = supply
+    figures["psrr_dc_db"] = -20 * math.log10(abs(params["PSR"]))
     return params, figures
 
 

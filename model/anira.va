@@ -8,7 +8,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
     electrical VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF;
     electrical lnib;            // ln(IB / I0), solved by the simulator
-    electrical zero, pole;      // supply path of the loop
+    electrical zero, pole, load;    // supply path of the loop
     electrical core;            // VREF before its source resistance
 
     // EMITTER RATIO
@@ -61,6 +61,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     parameter real FZ = 36.3 from (0:inf);          // Hz
     parameter real FP1 = 74.1e3 from (0:inf);
     parameter real FP2 = 1.35e6 from (0:inf);
+    parameter real FL = 290e3 from (0:inf);        // ROUT and 10 pF at code 32
     parameter real ROUT0 = 57.36e3 from (0:inf);    // ohm, at code 0
     parameter real ROUT1 = 11.41e3;
     parameter real ROUT2 = -32.33e3;
@@ -99,10 +100,13 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         kb = KB * pow($temperature / (TNOM + `P_CELSIUS0), XKB);
 
         // SUPPLY PATH
-        // The supply reaches VREF through the loop's zero and two poles, unit gain at DC.
+        // The supply reaches VREF through the loop's zero and two poles, unit gain at DC. The
+        // response was fitted into 10 pF, so the zero at FL cancels the pole that ROUT and that
+        // load add again at the pin.
         I(zero) <+ V(zero) + ddt(V(zero)) / (`M_TWO_PI * FP1) - V(VDDA, VSSA) - ddt(V(VDDA, VSSA)) / (`M_TWO_PI * FZ);
         I(pole) <+ V(pole) + ddt(V(pole)) / (`M_TWO_PI * FP2) - V(zero);
-        supply = V(pole) - VDD0;
+        I(load) <+ V(load) - V(pole) - ddt(V(pole)) / (`M_TWO_PI * FL);
+        supply = V(load) - VDD0;
         vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
 
         // BRANCH CURRENTS

@@ -132,8 +132,21 @@ def test_supply_gain_keeps_its_sign():
     shape = (1 + 1j * freqs / 3e3) / ((1 + 1j * freqs / 4e5) * (1 + 1j * freqs / 2e4))
     for gain in (-6e-5, 6e-5):
         response = gain * shape
-        found = model.fit_supply(freqs, np.column_stack([response.real, response.imag]))
+        found = model.fit_supply(freqs, np.column_stack([response.real, response.imag]), 50e3)
         assert found["PSR"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_supply_fit_gives_the_load_pole_as_a_zero():
+    freqs = np.logspace(0, 8, 81)
+    response = np.full(81, 1e-4 + 0j)
+    found = model.fit_supply(freqs, np.column_stack([response.real, response.imag]), 50e3)
+    assert found["FL"] == pytest.approx(318.3e3, rel=1e-3)
+
+
+def test_supply_fit_without_a_source_resistance_fails():
+    freqs = np.logspace(0, 8, 81)
+    with pytest.raises(FitError, match="load pole"):
+        model.fit_supply(freqs, np.column_stack([np.full(81, 1e-4), np.zeros(81)]), 0)
 
 
 # SMALL SIGNAL

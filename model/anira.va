@@ -7,9 +7,9 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     inout VDDA, VSSA, VREF;
     input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
     electrical VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF;
-    electrical lnib;            // ln(IB / I0), solved by the simulator
+    electrical lnib;                // ln(IB / I0), solved by the simulator
     electrical zero, pole, load;    // supply path of the loop
-    electrical core;            // VREF before its source resistance
+    electrical core;                // VREF before its source resistance
 
     // EMITTER RATIO
     // Q2 is eight units of Q1's size. The ratio is the design's and is never fitted.
@@ -67,7 +67,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     parameter real ROUT2 = -32.33e3;
 
     // TRIM INPUTS
-    // There is no VDDD pin, so the pins are compared with a fixed level at half of 1.2 V.
+    // There is no VDDD pin, so each pin is compared with half of the nominal 1.2 V.
     parameter real VTH = 0.6;
 
     real code, dt, vt, nft, vos, supply;
@@ -117,7 +117,8 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         iq1 = max(ia / (1 + kb), 1e-12);
 
         // PTAT LOOP
-        // R1 carries VBE1 - VBE2 - vos, which is NF VT ln(N) over R1 when the currents are equal.
+        // R1 takes VBE1 - VBE2 - vos, so IB is NF VT ln(N) over R1 when the branch currents are
+        // equal and the offset is zero.
         vbe1 = diode(iq1 / AREA1, $temperature, vt, nft);
         vbe2 = diode(ib / (N * AREA2), $temperature, vt, nft);
         dvbe = vbe1 - vbe2;

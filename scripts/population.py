@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -17,6 +18,7 @@ PARTS = 1000
 BATCH = 250
 SEEDS = range(1, 11)          # mismatch readings of the transistors at code 32, per corner
 OFFSET_SIGMA = 0.365e-3       # amplifier offset, sigma of 30 samples on the extracted core
+DRIFT_LIMIT = 40              # ppm/C, the specification's drift row
 EXTRACTED = ROOT / "build" / "extracted" / "bg_core.spice"
 OUT = ROOT / "build" / "population"
 DOC = ROOT / "doc" / "population.rst"
@@ -155,37 +157,46 @@ def run_corner(name, supply, temp, digital, calibration):
     errors = np.array([results[index].error * 1e3 for index in passed])
     codes = [results[index].code for index in passed]
     drifts = sweep_all(osdi, [population[index] for index in passed], codes, supply, digital, folder)
+    over = [(passed[rank], areas[passed[rank]], offsets[passed[rank]], codes[rank], drifts[rank])
+            for rank in np.flatnonzero(drifts > DRIFT_LIMIT)]
     return {"name": name, "supply": supply, "temp": temp, "readings": readings, "v0_sigma": v0_sigma,
             "area_sigma": area_sigma, "from_offset": from_offset, "passed": len(passed), "failed": failed,
             "errors": summary(errors), "drifts": summary(drifts), "worst_drift": float(drifts.max()),
-            "over_40": int((drifts > 40).sum()), "codes": (min(codes), max(codes))}
+            "over": over, "codes": (min(codes), max(codes))}
 
 
 def table(rows, header):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return lines + [rule]
 
 
+def paragraph(text):
+    return textwrap.fill(text, width=100).split("\n") + [""]
+
+
 def write_doc(records, commit):
-    lines = ["Model population", "================", "",
-             f"The model was fitted at each corner as the model bench fits it, on the extracted core beside "
-             f"the other blocks' schematics, and then {PARTS} model parts per corner were trimmed by the production "
-             "trim at 27 C and 3.3 V and swept from -40 to 125 C at the corner's supply. The record below was "
-             f"written by ``make population`` (``scripts/population.py``) on commit {commit}.", "",
-             "Spread", "------", "",
-             "Each part draws Q1's relative area and an amplifier offset. The offset sigma is the 0.365 mV that the "
-             "offset row measured over 30 samples on the extracted core. The area sigma is set so that the model's "
-             f"V0 spread at code 32 equals that of {len(SEEDS)} fixed-seed mismatch readings of the transistors "
-             "(seeds 1 to 10, the kit's mismatch sections) at the same corner's process, 27 C and 3.3 V.", ""]
+    lines = ["Model population", "================", ""]
+    lines += paragraph(
+        f"The model was fitted at each corner as the model bench fits it, on the extracted core beside the other "
+        f"blocks' schematics. Then {PARTS:,} model parts per corner were trimmed by the production trim at 27 C and "
+        "3.3 V, and swept from -40 to 125 C at the corner's supply. Every figure below comes from the model. The "
+        "trim reads the model's VREF without meter error. The record was written by ``make population`` "
+        f"(``scripts/population.py``) on commit {commit}.")
+    lines += ["Spread", "------", ""]
+    lines += paragraph(
+        "Each part draws Q1's relative area and an amplifier offset. The offset sigma is the 0.365 mV that the "
+        "offset row measured over 30 samples on the extracted core. The area sigma is set so that the model's V0 "
+        f"spread at code 32 equals that of {len(SEEDS)} fixed-seed mismatch readings of the transistors (seeds 1 to "
+        f"{len(SEEDS)}, the kit's mismatch sections) at the same corner's process, 27 C and 3.3 V.")
     rows = [(r["name"], f"{r['v0_sigma'] * 1e3:.2f}", f"{r['from_offset'] * 1e3:.2f}", f"{r['area_sigma'] * 100:.2f}")
             for r in records]
     lines += table(rows, ("Corner", "V0 sigma (mV)", "offset share (mV)", "Q1 area sigma (%)")) + [""]
-    lines += ["Results", "-------", "",
-              "The trimmed error is the last reading less the magic voltage. The drift is the box drift of the "
-              "part's own sweep.", ""]
+    lines += ["Results", "-------", ""]
+    lines += paragraph("The trimmed error is the last reading less the magic voltage. The drift is the box drift of "
+                       "the part's own sweep.")
     rows = []
     for r in records:
         for label, key, unit in (("trimmed error", "errors", "mV"), ("drift", "drifts", "ppm/C")):
@@ -193,15 +204,16 @@ def write_doc(records, commit):
             rows.append((r["name"], f"{label} ({unit})", f"{s['mean']:.3f}", f"{s['sigma']:.3f}", f"{s['min']:.3f}",
                          f"{s['p1']:.3f}", f"{s['p50']:.3f}", f"{s['p99']:.3f}", f"{s['max']:.3f}"))
     lines += table(rows, ("Corner", "Figure", "mean", "sigma", "min", "1 %", "median", "99 %", "max")) + [""]
-    rows = [(r["name"], r["supply"], r["temp"], f"{r['passed']} of {PARTS}", f"{r['codes'][0]} to {r['codes'][1]}",
-             r["over_40"]) for r in records]
-    lines += table(rows, ("Corner", "VDDA (V)", "corner temperature (C)", "trimmed", "codes", "drift over 40 ppm/C"))
+    rows = [(r["name"], r["supply"], r["temp"], f"{r['passed']:,} of {PARTS:,}", f"{r['codes'][0]} to {r['codes'][1]}",
+             len(r["over"])) for r in records]
+    lines += table(rows, ("Corner", "VDDA (V)", "temperature (C)", "trimmed", "codes", f"drift over {DRIFT_LIMIT} ppm/C"))
     lines += ["", "Failures", "--------", ""]
-    failures = [(r["name"], index, reason) for r in records for index, reason in sorted(r["failed"].items())]
-    if failures:
-        lines += [f"- {name}, part {index}: {reason}" for name, index, reason in failures]
-    else:
-        lines += ["No part failed its trim at any corner."]
+    failures = [f"- {r['name']}, part {index}: the trim failed, {reason}"
+                for r in records for index, reason in sorted(r["failed"].items())]
+    failures += [f"- {r['name']}, part {index}: drift {drift:.2f} ppm/C, over the specification's {DRIFT_LIMIT} "
+                 f"ppm/C, at code {code} with Q1's area {area:.3f} and an offset of {offset * 1e3:+.3f} mV"
+                 for r in records for index, area, offset, code, drift in r["over"]]
+    lines += failures or ["No part failed its trim, and no part drifted more than the specification's 40 ppm/C."]
     DOC.write_text("\n".join(lines) + "\n")
 
 

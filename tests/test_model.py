@@ -1,5 +1,4 @@
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -259,7 +258,6 @@ def test_model_deck_refuses_a_code_past_63():
         model.model_deck("anira.osdi", [({}, 64)], 3.3, 1.2, "op")
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
 def test_compiled_model_reads_the_code_from_the_pins(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     osdi = model.compile_model(tmp_path)
@@ -271,3 +269,9 @@ def test_compiled_model_reads_the_code_from_the_pins(tmp_path):
     assert 2.5e-3 < volts[1] - volts[0] < 4.5e-3
     assert volts[3] - volts[0] == pytest.approx(63 * (volts[1] - volts[0]), rel=0.02)
     assert volts[2] == pytest.approx(1.042, abs=0.01)
+
+
+def test_compile_without_openvaf_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FitError, match="openvaf"):
+        model.compile_model(tmp_path)

@@ -139,9 +139,9 @@ the model states as a constant and never fits. R1 carries VBE1 - VBE2 less the a
 which is NF VT ln 8 over R1 when the branch currents are equal. R2A and R2B set the ratio of the
 branch currents, and VREF is VBE1 plus the tap's share of R2A times Q1's branch current. Every
 resistor has its own TC1 and TC2, and the base current of the bias block's npn is added to Q1's
-branch. The amplifier's offset follows temperature and supply, and reaches the supply through one
-zero and two poles. VREF leaves through a source resistance that depends on the code. The trim
-pins are read as levels against 0.6 V, so the model has no events.
+branch. The amplifier's offset follows temperature. VREF follows VDDA by the DC rejection of the
+transistors through one zero and two poles, and leaves through a source resistance that depends on
+the code. The trim pins are read as levels against 0.6 V, so the model has no events.
 
 The `model` bench fits every parameter at the corner it runs for, from runs that it makes itself
 through the sign-off's netlist:
@@ -151,15 +151,17 @@ through the sign-off's netlist:
   is never seen;
 - the resistor chain at VA and VTOP levels, for R2A, its taps and R2B with their TCs;
 - the bias block's npn on Q1's diode, for its base current;
-- the whole reference, for the offset V(va) - V(vb) at two supplies, the supply response from an
-  AC run, and the source resistance at codes 0, 32 and 63.
+- the whole reference, for the offset V(va) - V(vb) against temperature, the supply response from
+  an AC run, and the source resistance at codes 0, 32 and 63.
 
 No level of VREF or slope of its PTAT term is fitted from the whole reference. The bench then trims
 the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
 model at the same code, and prints the largest difference as `model.error_mv`, which the
-specification's model_agreement row holds to 1 mV. The planted fault `tests/faults/emitter_ratio.patch`
-gives Q2 seven units in the netlist and the layout alike, which LVS still matches and the bench
-must catch.
+specification's model_agreement row holds to 1 mV. `signoff sim signoff/anira.toml model` on the
+extracted core printed 0.165 mV at tt and 0.190 mV at slow on commit 274cbb7, and 0.163 mV at fast
+on commit ea5da2c, whose model differs from it only in comments. The planted fault
+`tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the layout alike, which
+LVS still matches and the bench must catch.
 
 ## Use
 

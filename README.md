@@ -161,9 +161,9 @@ specification's model_agreement row holds to 1 mV. `signoff sim signoff/anira.to
 extracted core printed 0.165 mV at tt and 0.190 mV at slow on commit 274cbb7, and 0.163 mV at fast
 on commit ea5da2c, whose model differs from it only in comments. The planted fault
 `tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the layout alike, which
-LVS still matches and the bench must catch. Applied to a copy of commit ea5da2c and rebuilt with
-`make -B netlists layout`, it made the same command print 34.06, 33.44 and 34.36 mV at tt, slow and
-fast.
+LVS still matches and the bench must catch. Applied to a scratch copy with the bench and model of
+commit ea5da2c and rebuilt with `make netlists layout`, it made the same command print 34.06, 33.44
+and 34.36 mV at tt, slow and fast.
 
 ## Use
 

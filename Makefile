@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout demo magic reach crossings datasheet plots test pytest signoff clean
+.PHONY: all netlists layout demo magic reach crossings population datasheet plots test pytest signoff clean
 
 all: netlists
 
@@ -39,6 +39,11 @@ reach: netlists
 # the blocks' shortest benches once at the crossings of the specification's ranges, outside CI
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# 1,000 model parts a corner through the trim and the temperature sweep, on the extracted core
+population: netlists layout
+	signoff extract signoff/anira_core.toml bg_core
+	$(PYTHON) scripts/population.py
 
 # the datasheet's tables and plots from a sign-off run and the commit it ran; plots need matplotlib
 SIGNOFF_RUN ?= build/signoff/anira

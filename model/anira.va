@@ -1,0 +1,133 @@
+// Anira bandgap reference: VREF against temperature, supply and trim code.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
+    inout VDDA, VSSA, VREF;
+    input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
+    electrical VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF;
+    electrical lnib;                // ln(IB / I0), solved by the simulator
+    electrical zero, pole, load;    // supply path of the loop
+    electrical core;                // VREF before its source resistance
+
+    // EMITTER RATIO
+    // Q2 is eight units of Q1's size. The ratio is the design's and is never fitted.
+    localparam real N = 8.0;
+    localparam real I0 = 1e-6;
+
+    // DIODE, ONE npn13G2 UNIT
+    parameter real TNOM = 27.0;                     // C
+    parameter real VG0 = 1.0108;
+    parameter real VBE0 = 0.66531;                  // at I0 and TNOM
+    parameter real XTI = 1.884;
+    parameter real KT2 = -3.625e-3;                 // 1/K
+    parameter real NF = 1.02339;
+    parameter real TNF = 1.688e-4;                  // 1/K
+    parameter real RS = 29.3;                       // ohm
+    parameter real AREA1 = 1.0 from (0:inf);        // Q1 against one unit
+    parameter real AREA2 = 1.0 from (0:inf);        // each Q2 unit against one unit
+
+    // BASE CURRENT OF THE BIAS COPY, AS A SHARE OF Q1's CURRENT
+    parameter real KB = 1.327e-3;
+    parameter real XKB = 1.97;
+
+    // RESISTORS, R (1 + TC1 dT + TC2 dT^2)
+    parameter real R1 = 13.766e3 from (0:inf);
+    parameter real R1TC1 = 1.638e-4;
+    parameter real R1TC2 = 4.38e-7;
+    parameter real RBASE = 56.817e3 from (0:inf);   // VA to tap 0
+    parameter real RBASETC1 = 1.631e-4;
+    parameter real RBASETC2 = 3.98e-7;
+    parameter real RSTEP = 874.9 from (0:inf);      // one tap to the next
+    parameter real RSTEPTC1 = 1.252e-4;
+    parameter real RSTEPTC2 = 3.84e-7;
+    parameter real RTOP = 27.536e3 from (0:inf);    // tap 63 to VTOP
+    parameter real RTOPTC1 = 1.643e-4;
+    parameter real RTOPTC2 = 3.98e-7;
+    parameter real R2B = 139.429e3 from (0:inf);
+    parameter real R2BTC1 = 1.639e-4;
+    parameter real R2BTC2 = 3.98e-7;
+
+    // AMPLIFIER OFFSET, V(VA) - V(VB), AT VDD0
+    parameter real VOS0 = -3.71e-6;
+    parameter real VOS1 = 6.48e-9;                  // V/K
+    parameter real VOS2 = -7.68e-11;
+    parameter real VOS3 = -1.82e-12;
+
+    // SUPPLY REJECTION AND OUTPUT
+    parameter real VDD0 = 3.3;
+    parameter real PSR = 6.40e-5;                   // DC change of VREF per volt of VDDA
+    parameter real FZ = 36.3 from (0:inf);          // Hz
+    parameter real FP1 = 74.1e3 from (0:inf);
+    parameter real FP2 = 1.35e6 from (0:inf);
+    parameter real FL = 290e3 from (0:inf);        // ROUT and 10 pF at code 32
+    parameter real ROUT0 = 57.36e3 from (0:inf);    // ohm, at code 0
+    parameter real ROUT1 = 11.41e3;
+    parameter real ROUT2 = -32.33e3;
+
+    // TRIM INPUTS
+    // There is no VDDD pin, so each pin is compared with half of the nominal 1.2 V.
+    parameter real VTH = 0.6;
+
+    real code, dt, vt, nft, vos, supply;
+    real r1t, rbase, rstep, r2a, r2b, kb;
+    real ib, ia, iq1, vbe1, vbe2, dvbe, vref, rout;
+
+    analog function real diode;
+        input current, temp, vt, nft;
+        real current, temp, vt, nft;
+        diode = VG0 * (1 - temp / (TNOM + `P_CELSIUS0)) + VBE0 * temp / (TNOM + `P_CELSIUS0)
+                - XTI * vt * ln(temp / (TNOM + `P_CELSIUS0)) + KT2 * vt * (temp - TNOM - `P_CELSIUS0)
+                + nft * vt * ln(current / I0) + RS * current;
+    endfunction
+
+    analog begin
+        // TRIM CODE
+        code = (V(TRIM0, VSSA) > VTH ? 1 : 0) + (V(TRIM1, VSSA) > VTH ? 2 : 0)
+             + (V(TRIM2, VSSA) > VTH ? 4 : 0) + (V(TRIM3, VSSA) > VTH ? 8 : 0)
+             + (V(TRIM4, VSSA) > VTH ? 16 : 0) + (V(TRIM5, VSSA) > VTH ? 32 : 0);
+
+        // TEMPERATURE TERMS
+        dt = $temperature - (TNOM + `P_CELSIUS0);
+        vt = $vt;
+        nft = NF * (1 + TNF * dt);
+        r1t = R1 * (1 + R1TC1 * dt + R1TC2 * dt * dt);
+        rbase = RBASE * (1 + RBASETC1 * dt + RBASETC2 * dt * dt);
+        rstep = RSTEP * (1 + RSTEPTC1 * dt + RSTEPTC2 * dt * dt);
+        r2a = rbase + 63 * rstep + RTOP * (1 + RTOPTC1 * dt + RTOPTC2 * dt * dt);
+        r2b = R2B * (1 + R2BTC1 * dt + R2BTC2 * dt * dt);
+        kb = KB * pow($temperature / (TNOM + `P_CELSIUS0), XKB);
+
+        // SUPPLY PATH
+        // The supply reaches VREF through the loop's zero and two poles, unit gain at DC. The
+        // response was fitted into 10 pF, so the zero at FL cancels the pole that ROUT and that
+        // load add again at the pin.
+        I(zero) <+ V(zero) + ddt(V(zero)) / (`M_TWO_PI * FP1) - V(VDDA, VSSA) - ddt(V(VDDA, VSSA)) / (`M_TWO_PI * FZ);
+        I(pole) <+ V(pole) + ddt(V(pole)) / (`M_TWO_PI * FP2) - V(zero);
+        I(load) <+ V(load) - V(pole) - ddt(V(pole)) / (`M_TWO_PI * FL);
+        supply = V(load) - VDD0;
+        vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
+
+        // BRANCH CURRENTS
+        // The amplifier holds VA - VB at vos, so VTOP gives R2A IA = R2B IB - vos, and IA is Q1's
+        // current with the bias copy's base current added.
+        ib = I0 * limexp(V(lnib));
+        ia = (r2b * ib - vos) / r2a;
+        iq1 = max(ia / (1 + kb), 1e-12);
+
+        // PTAT LOOP
+        // R1 takes VBE1 - VBE2 - vos, so IB is NF VT ln(N) over R1 when the branch currents are
+        // equal and the offset is zero.
+        vbe1 = diode(iq1 / AREA1, $temperature, vt, nft);
+        vbe2 = diode(ib / (N * AREA2), $temperature, vt, nft);
+        dvbe = vbe1 - vbe2;
+        I(lnib) <+ r1t * ib - (dvbe - vos);
+
+        // OUTPUT TAP
+        vref = vbe1 + (rbase + code * rstep) * ia + PSR * supply;
+        rout = ROUT0 + ROUT1 * code / 63 + ROUT2 * (code / 63) * (code / 63);
+        V(core, VSSA) <+ vref;
+        I(core, VREF) <+ V(core, VREF) / rout;
+    end
+endmodule

@@ -26,6 +26,7 @@ class Line:
     samples: bool = False
     digits: int = 1
     scale: float = 1.0
+    model: bool = False  # the figure compares the Verilog-A model with the transistors
 
 
 # CHARACTERISTICS
@@ -59,7 +60,8 @@ LINES = [
          ("log", "recovery", "dip_mv"), code=32, digits=0),
     Line("Recovery to 0.1 % after that dip", "codes 0, 32 and 63, typical at 32", "us", ("row", "recovery"),
          code=32),
-    Line("VREF less the selected tap, 9.9 us after a trim write", "writes of 32, 0, 63 and 32", "uV",
+    Line("VREF less the selected tap, 9.9 us after a trim write",
+         "writes of 32, 0, 63, 32, 25, 42 and 20 through the trim register", "uV",
          ("row", "trim_write"), scale=1e3),
     Line("Start-up to 0.1 %", "10 us VDDA ramp, codes 0 and 63", "us", ("row", "startup_settle")),
     Line("Recovery to 0.1 % after a brown-out", "VDDA at 1.5 V for 20 us, codes 0 and 63", "us", ("row", "brownout")),
@@ -69,7 +71,7 @@ LINES = [
     Line("Largest npn13G2 collector-emitter voltage", "three start-up runs, codes 0 and 63", "V",
          ("row", "vce_max"), digits=3),
     Line("Verilog-A model less the transistors", "trimmed VREF, -40 to 125 C", "mV", ("row", "model_agreement"),
-         worst="far", digits=2),
+         worst="far", digits=2, model=True),
 ]
 
 # rows of the trim register and the model, listed with their status until they are met
@@ -145,7 +147,8 @@ def characteristics(run, table, netlist):
             continue
         least, typ, most = found
         rows.append([line.parameter, line.conditions, cell(least, line.digits), cell(typ, line.digits),
-                     cell(most, line.digits), line.unit, f"{figure}, {netlist}"])
+                     cell(most, line.digits), line.unit,
+                     f"{figure}, model against the {netlist}" if line.model else f"{figure}, {netlist}"])
     return runs.list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Figure, netlist"], rows,
                       [24, 24, 7, 7, 7, 7, 24])
 

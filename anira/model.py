@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -272,6 +273,7 @@ TEMPS = [HOT - STEP * index for index in range((HOT - COLD) // STEP + 1)]
 FIT_STEP = 15
 FIT_SWEEP = f"dc temp {HOT} {COLD} {-FIT_STEP}"
 FIT_TEMPS = TEMPS[::FIT_STEP // STEP]
+SUPPLY_CODES = (0, 32, 63)
 TAPS = 64
 LOW, HIGH = 0.7, 1.25    # volts on the resistor chain, near VA and VTOP in operation
 PROBE = 4e-6             # amps into Q1 beside the bias block's npn
@@ -347,10 +349,10 @@ def offset_deck(reference, supply):
     return reference.deck(32, 27, supply, analysis)
 
 
-def supply_deck(reference, temp, supply):
+def supply_deck(reference, code, temp, supply):
     analysis = "\n".join(["set wr_singlescale", "ac dec 10 0.1 100meg", "let ratio = v(VREF) / v(VDDA)",
-                          "let re = real(ratio)", "let im = imag(ratio)", "wrdata supply.txt re im"])
-    deck = reference.deck(32, temp, supply, analysis)
+                          "let re = real(ratio)", "let im = imag(ratio)", f"wrdata supply_{code}.txt re im"])
+    deck = reference.deck(code, temp, supply, analysis)
     if "Vsupply supply 0 {vdd}" not in deck:
         raise FitError("the harness no longer has the supply line that the AC run drives")
     return deck.replace("Vsupply supply 0 {vdd}", "Vsupply supply 0 dc {vdd} ac 1")
@@ -364,19 +366,30 @@ def output_deck(reference, code, temp, supply):
     return deck.replace("Cload VREF 0 10p", "Cload VREF 0 10p\nIprobe 0 VREF dc 0 ac 1")
 
 
-def fit_supply(freqs, re_im, rout, cload=10e-12):
-    """Zero, poles and signed DC gain of the supply response, which was taken into the load.
+def fit_supply_level(codes, gains):
+    """PSR0 + PSR1 k / 63, the DC supply transfer as a straight line in the code k."""
+    codes = _array("codes", codes, 1)
+    gains = _array("gains", gains, 1)
+    if codes.size != gains.size or np.unique(codes).size < 2:
+        raise FitError("the supply level needs 2 distinct codes, each with a gain")
+    slope, level = np.polyfit(codes / 63, gains, 1)
+    return float(level), float(slope)
 
-    The model puts its own ROUT in front of the load, so it also gets FL, a zero at the pole of
-    ROUT and the load, which takes that pole back out of the fitted shape.
-    """
-    if not (rout > 0 and cload > 0):
-        raise FitError("the load pole needs a positive source resistance and load")
-    response = re_im[:, 0] + 1j * re_im[:, 1]
-    if abs(response[0].imag) > 0.05 * abs(response[0]):
-        raise FitError("the supply response is not flat at the first frequency")
-    fz, fp1, fp2 = fit_poles(freqs, response)
-    return {"PSR": float(response[0].real), "FZ": fz, "FP1": fp1, "FP2": fp2, "FL": 1 / (2 * math.pi * rout * cload)}
+
+def fit_supply(freqs, responses, codes=SUPPLY_CODES):
+    """Signed DC level against code, zero and poles of the supply response, each taken into the load."""
+    if len(responses) != len(codes):
+        raise FitError(f"{len(responses)} supply responses for {len(codes)} codes")
+    dc = []
+    for code, re_im in zip(codes, responses):
+        response = re_im[:, 0] + 1j * re_im[:, 1]
+        if abs(response[0].imag) > 0.05 * abs(response[0]):
+            raise FitError(f"the supply response at code {code} is not flat at the first frequency")
+        dc.append(response[0].real)
+    level, slope = fit_supply_level(codes, dc)
+    middle = responses[list(codes).index(32)]
+    fz, fp1, fp2 = fit_poles(freqs, middle[:, 0] + 1j * middle[:, 1])
+    return {"PSR0": level, "PSR1": slope, "FZ": fz, "FP1": fp1, "FP2": fp2}
 
 
 # MODEL RUN
@@ -398,7 +411,23 @@ def compile_model(folder):
     return target
 
 
-def model_card(name, params):
+def declared_parameters(path=MODEL):
+    """Names of the parameters that the Verilog-A module declares, in capitals."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    names = re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", path.read_text(), re.M)
+    if not names:
+        raise FitError(f"{path} declares no parameter")
+    return {name.upper() for name in names}
+
+
+def model_card(name, params, declared=None):
+    """A .model line. ngspice ignores a name that the module lacks, so any such key is refused here."""
+    declared = declared_parameters() if declared is None else declared
+    unknown = sorted(key for key in params if key.upper() not in declared)
+    if unknown:
+        raise FitError(f"{MODEL.name} declares no parameter {', '.join(unknown)}")
     bad = [key for key, value in params.items() if not math.isfinite(float(value))]
     if bad:
         raise FitError(f"parameter {bad[0]} is not finite")
@@ -408,6 +437,7 @@ def model_card(name, params):
 def model_deck(osdi, parts, supply, digital, analysis):
     """One model instance for each (params, code) in parts, each on its own supply resistor and load."""
     lines = ["anira model", f"Vsupply supply 0 {supply}", f"Vdigital high 0 {digital}"]
+    declared = declared_parameters()
     for index, (params, code) in enumerate(parts):
         if not (isinstance(code, int) and 0 <= code <= 63):
             raise FitError(f"code {code!r} is not 0 to 63")
@@ -416,7 +446,7 @@ def model_deck(osdi, parts, supply, digital, analysis):
             level = "high" if code >> bit & 1 else "0"
             lines.append(f"Rtrim{index}_{bit} {level} trim{index}_{bit} 1k")
             pins.append(f"trim{index}_{bit}")
-        lines += [model_card(f"part{index}", params),
+        lines += [model_card(f"part{index}", params, declared),
                   f"Rsupply{index} supply vdda{index} 10",
                   f"N{index} vdda{index} 0 {' '.join(pins)} vref{index} part{index}",
                   f"Cload{index} vref{index} 0 10p"]
@@ -444,17 +474,22 @@ def characterise(reference, folder, supply, temp):
     # SOURCE RESISTANCE AND SUPPLY RESPONSE
     # The DC supply rejection is the AC run's, about the corner's supply, since the offset's own
     # supply slope is a few microvolts and near the solver's tolerance.
-    codes, ohms = [0, 32, 63], []
-    for code in codes:
+    ohms, responses, freqs = [], [], None
+    for code in SUPPLY_CODES:
         values = simulate(output_deck(reference, code, temp, supply), folder, f"output_{code}")
         ohms.append(number(values, "rout", f"output_{code}"))
         figures[f"rout{code}_kohm"] = ohms[-1] / 1e3
-    params["ROUT0"], params["ROUT1"], params["ROUT2"] = fit_source_resistance(codes, ohms)
-    simulate(supply_deck(reference, temp, supply), folder, "supply")
-    freqs, columns = read_columns(folder / "supply.txt", 2)
-    params.update(fit_supply(freqs, columns, ohms[codes.index(32)]))
+        simulate(supply_deck(reference, code, temp, supply), folder, f"supply_{code}")
+        scale, columns = read_columns(folder / f"supply_{code}.txt", 2)
+        if freqs is not None and not np.allclose(scale, freqs):
+            raise FitError(f"the supply run at code {code} has other frequencies")
+        freqs = scale
+        responses.append(columns)
+    params["ROUT0"], params["ROUT1"], params["ROUT2"] = fit_source_resistance(SUPPLY_CODES, ohms)
+    params.update(fit_supply(freqs, responses))
     params["VDD0"] = supply
-    figures["psrr_dc_db"] = -20 * math.log10(abs(params["PSR"]))
+    for code, columns in zip(SUPPLY_CODES, responses):
+        figures[f"psrr{code}_dc_db"] = -20 * math.log10(abs(columns[0, 0]))
     return params, figures
 
 

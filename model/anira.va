@@ -57,11 +57,12 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
 
     // SUPPLY REJECTION AND OUTPUT
     parameter real VDD0 = 3.3;
-    parameter real PSR = 6.40e-5;                   // DC change of VREF per volt of VDDA
+    parameter real PSR0 = 4.44e-5;                  // DC change of VREF per volt of VDDA, code 0
+    parameter real PSR1 = 3.85e-5;                  // added at code 63, in a straight line with code
     parameter real FZ = 36.3 from (0:inf);          // Hz
     parameter real FP1 = 74.1e3 from (0:inf);
     parameter real FP2 = 1.35e6 from (0:inf);
-    parameter real FL = 290e3 from (0:inf);        // ROUT and 10 pF at code 32
+    parameter real CLOAD = 10e-12 from (0:inf);     // F, the load that the response was fitted into
     parameter real ROUT0 = 57.36e3 from (0:inf);    // ohm, at code 0
     parameter real ROUT1 = 11.41e3;
     parameter real ROUT2 = -32.33e3;
@@ -101,11 +102,12 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
 
         // SUPPLY PATH
         // The supply reaches VREF through the loop's zero and two poles, unit gain at DC. The
-        // response was fitted into 10 pF, so the zero at FL cancels the pole that ROUT and that
-        // load add again at the pin.
+        // response was fitted into CLOAD, so a zero at ROUT CLOAD cancels the pole that ROUT and that
+        // load add again at the pin, at every code.
+        rout = ROUT0 + ROUT1 * code / 63 + ROUT2 * (code / 63) * (code / 63);
         I(zero) <+ V(zero) + ddt(V(zero)) / (`M_TWO_PI * FP1) - V(VDDA, VSSA) - ddt(V(VDDA, VSSA)) / (`M_TWO_PI * FZ);
         I(pole) <+ V(pole) + ddt(V(pole)) / (`M_TWO_PI * FP2) - V(zero);
-        I(load) <+ V(load) - V(pole) - ddt(V(pole)) / (`M_TWO_PI * FL);
+        I(load) <+ V(load) - V(pole) - ddt(V(pole)) * rout * CLOAD;
         supply = V(load) - VDD0;
         vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
 
@@ -125,8 +127,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         I(lnib) <+ r1t * ib - (dvbe - vos);
 
         // OUTPUT TAP
-        vref = vbe1 + (rbase + code * rstep) * ia + PSR * supply;
-        rout = ROUT0 + ROUT1 * code / 63 + ROUT2 * (code / 63) * (code / 63);
+        vref = vbe1 + (rbase + code * rstep) * ia + (PSR0 + PSR1 * code / 63) * supply;
         V(core, VSSA) <+ vref;
         I(core, VREF) <+ V(core, VREF) / rout;
     end

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import multiprocessing
 import subprocess
 import sys
 import textwrap
@@ -15,8 +16,9 @@ from anira.ngspice import CELLS, Reference, SimulationError, kit_setup, simulate
 from anira.trim import Calibration, TrimError, trim  # noqa: E402
 
 PARTS = 1000
+WORKERS = 3                   # one corner each
 BATCH = 250
-SEEDS = range(1, 11)          # mismatch readings of the transistors at code 32, per corner
+SEEDS = range(1, 31)          # mismatch readings of the transistors at code 32, per corner, as the offset row
 OFFSET_SIGMA = 0.365e-3       # amplifier offset, sigma of 30 samples on the extracted core
 DRIFT_LIMIT = 40              # ppm/C, the specification's drift row
 EXTRACTED = ROOT / "build" / "extracted" / "bg_core.spice"
@@ -217,21 +219,26 @@ def write_doc(records, commit):
     DOC.write_text("\n".join(lines) + "\n")
 
 
+def run_named(corner):
+    name, supply, temp, digital = corner
+    try:
+        record = run_corner(name, supply, temp, digital, Calibration.from_magic())
+    except (SimulationError, model.FitError, TrimError) as error:
+        return name, f"population failed at {name}: {error}"
+    print(f"{name}: V0 sigma {record['v0_sigma'] * 1e3:.2f} mV over {len(SEEDS)} seeds, trimmed {record['passed']} "
+          f"of {PARTS}, worst drift {record['worst_drift']:.2f} ppm/C", flush=True)
+    return name, record
+
+
 def main():
-    calibration = Calibration.from_magic()
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
-    records = []
-    try:
-        for name, supply, temp, digital in corners():
-            print(f"== {name}", flush=True)
-            records.append(run_corner(name, supply, temp, digital, calibration))
-            record = records[-1]
-            print(f"{name}: V0 sigma {record['v0_sigma'] * 1e3:.2f} mV, trimmed {record['passed']} of {PARTS}, "
-                  f"worst drift {record['worst_drift']:.2f} ppm/C", flush=True)
-    except (SimulationError, model.FitError) as error:
-        sys.exit(f"population failed: {error}")
-    write_doc(records, commit)
+    with multiprocessing.Pool(WORKERS) as pool:
+        done = dict(pool.map(run_named, corners()))
+    failures = [value for value in done.values() if isinstance(value, str)]
+    if failures:
+        sys.exit("\n".join(failures))
+    write_doc([done[name] for name, *_ in corners()], commit)
 
 
 if __name__ == "__main__":

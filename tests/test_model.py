@@ -126,26 +126,34 @@ def test_offset_at_few_temperatures_fails():
         model.fit_offset([27, 27, 27, 27, 27], np.zeros(5))
 
 
+def supply_columns(gains, shape):
+    return [np.column_stack([(gain * shape).real, (gain * shape).imag]) for gain in gains]
+
+
 def test_supply_gain_keeps_its_sign():
     freqs = np.logspace(0, 8, 81)
     shape = (1 + 1j * freqs / 3e3) / ((1 + 1j * freqs / 4e5) * (1 + 1j * freqs / 2e4))
-    for gain in (-6e-5, 6e-5):
-        response = gain * shape
-        found = model.fit_supply(freqs, np.column_stack([response.real, response.imag]), 50e3)
-        assert found["PSR"] == pytest.approx(gain, rel=1e-3)
+    for sign in (-1, 1):
+        found = model.fit_supply(freqs, supply_columns(sign * np.array([4e-5, 6e-5, 8e-5]), shape))
+        assert found["PSR0"] == pytest.approx(sign * 4e-5, rel=0.01)
 
 
-def test_supply_fit_gives_the_load_pole_as_a_zero():
+def test_supply_level_follows_the_code_in_both_directions():
+    assert model.fit_supply_level([0, 32, 63], [4.44e-5, 6.40e-5, 8.28e-5]) == \
+        pytest.approx((4.44e-5, 3.84e-5), rel=0.01)
+    assert model.fit_supply_level([0, 32, 63], [8.28e-5, 6.40e-5, 4.44e-5]) == \
+        pytest.approx((8.28e-5, -3.84e-5), rel=0.01)
+
+
+def test_supply_fit_with_a_missing_code_fails():
     freqs = np.logspace(0, 8, 81)
-    response = np.full(81, 1e-4 + 0j)
-    found = model.fit_supply(freqs, np.column_stack([response.real, response.imag]), 50e3)
-    assert found["FL"] == pytest.approx(318.3e3, rel=1e-3)
+    with pytest.raises(FitError, match="2 supply responses for 3 codes"):
+        model.fit_supply(freqs, supply_columns([4e-5, 8e-5], np.ones(81)))
 
 
-def test_supply_fit_without_a_source_resistance_fails():
-    freqs = np.logspace(0, 8, 81)
-    with pytest.raises(FitError, match="load pole"):
-        model.fit_supply(freqs, np.column_stack([np.full(81, 1e-4), np.zeros(81)]), 0)
+def test_supply_level_with_one_code_fails():
+    with pytest.raises(FitError, match="2 distinct"):
+        model.fit_supply_level([32, 32], [6e-5, 6e-5])
 
 
 # SMALL SIGNAL
@@ -251,6 +259,21 @@ def test_model_uses_no_discrete_time_function():
 def test_model_card_with_a_nan_fails():
     with pytest.raises(FitError, match="VOS0"):
         model.model_card("part", {"R1": 13.7e3, "VOS0": float("nan")})
+
+
+def test_model_card_refuses_a_key_that_the_model_lacks():
+    with pytest.raises(FitError, match="PSR"):
+        model.model_card("part", {"R1": 13.7e3, "PSR": 6.4e-5})
+    assert "psr0=6.4e-05" in model.model_card("part", {"R1": 13.7e3, "PSR0": 6.4e-5})
+
+
+def test_declared_parameters_are_read_from_the_module(tmp_path):
+    source = tmp_path / "part.va"
+    source.write_text("module part(a);\n    parameter real GAIN = 2.0;\n    localparam real N = 8.0;\n"
+                      "    parameter integer STEPS = 3 from [1:9];\nendmodule\n")
+    assert model.declared_parameters(source) == {"GAIN", "STEPS"}
+    with pytest.raises(FitError, match="missing"):
+        model.declared_parameters(tmp_path / "absent.va")
 
 
 def test_model_deck_refuses_a_code_past_63():

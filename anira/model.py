@@ -10,6 +10,9 @@ TNOM = 27.0
 T0 = TNOM + 273.15
 I0 = 1e-6               # amps, the reference current of the VBE fit
 EMITTER_RATIO = 8       # the design's Q2 units per Q1, stated in model/anira.va as well
+SUPPLY_ORDER = 7         # poles of the supply response, the order that model/anira.va realises
+SUPPLY_SCALE = 1e6       # Hz, the frequency that s is scaled by in the supply fit
+SUPPLY_ITERATIONS = 40
 
 MODEL = Path(__file__).resolve().parent.parent / "model" / "anira.va"
 
@@ -170,42 +173,87 @@ def fit_offset(temps_c, offsets):
 
 # SMALL SIGNAL
 
-def fit_poles(freqs, response):
-    """Supply response normalised to DC, H(f) = (1 + j f/FZ) / ((1 + j f/FP1)(1 + j f/FP2)).
-
-    The response must be given from its flat low-frequency part up. A log grid search over the
-    three corner frequencies, refined twice, keeps the fit free of starting guesses.
-    """
+def _responses(freqs, responses):
     freqs = _array("freqs", freqs, 1)
-    if response is None:
-        raise FitError("response is missing")
-    response = np.asarray(response, dtype=complex)
-    if response.shape != freqs.shape or not np.all(np.isfinite(response)):
-        raise FitError("response must be finite and as long as freqs")
     if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
         raise FitError("freqs must be positive and increasing")
-    if abs(response[0]) == 0:
-        raise FitError("the response is zero at the first frequency")
-    target = response / response[0]
-    weight = 1 / np.abs(target)
+    if responses is None or len(responses) == 0:
+        raise FitError("the responses are missing")
+    found = []
+    for response in responses:
+        response = np.asarray(response, dtype=complex)
+        if response.shape != freqs.shape or not np.all(np.isfinite(response)):
+            raise FitError("each response must be finite and as long as freqs")
+        if np.any(response == 0):
+            raise FitError("a response is zero at some frequency")
+        found.append(response)
+    return freqs, found
 
-    def misfit(fz, fp1, fp2):
-        shape = (1 + 1j * freqs / fz) / ((1 + 1j * freqs / fp1) * (1 + 1j * freqs / fp2))
-        return np.sum(np.abs((shape - target) * weight) ** 2)
 
-    low, high = math.log10(freqs[0]), math.log10(freqs[-1]) + 2
-    centre, width = None, None
-    for span in (high - low, 1.0, 0.2):
-        axes = [np.linspace(low, high, 41)] * 3 if centre is None else \
-            [np.linspace(c - span, c + span, 21) for c in centre]
-        best = min(((misfit(*(10 ** np.array(point))), point)
-                    for point in np.array(np.meshgrid(*axes, indexing="ij")).reshape(3, -1).T),
-                   key=lambda item: item[0])
-        centre = best[1]
-    fz, fp1, fp2 = (float(10 ** value) for value in centre)
-    if fp1 > fp2:
-        fp1, fp2 = fp2, fp1
-    return fz, fp1, fp2
+def powers(freqs, order):
+    """Columns 1, s, s^2 ... with s = j f / SUPPLY_SCALE."""
+    scaled = 1j * np.asarray(freqs, dtype=float) / SUPPLY_SCALE
+    return np.column_stack([scaled ** index for index in range(order + 1)])
+
+
+def rational(freqs, numerator, denominator):
+    numerator, denominator = np.asarray(numerator, dtype=float), np.asarray(denominator, dtype=float)
+    if numerator.size != denominator.size:
+        raise FitError("numerator and denominator differ in order")
+    columns = powers(freqs, numerator.size - 1)
+    return (columns @ numerator) / (columns @ denominator)
+
+
+def fit_rational(freqs, responses, order=SUPPLY_ORDER, iterations=SUPPLY_ITERATIONS):
+    """N_k(s) / D(s) for each response k, on one denominator with D(0) = 1.
+
+    Each N_k(0) is the response's value at the first frequency, taken as DC, so the DC transfer is
+    kept exactly. Sanathanan-Koerner iterations solve for the rest, each a linear least-squares
+    problem weighted by 1 / |H_k D|, so the fit is in relative error across the band.
+    """
+    freqs, responses = _responses(freqs, responses)
+    if not isinstance(order, int) or order < 1 or freqs.size < 2 * order * (len(responses) + 1):
+        raise FitError(f"order {order!r} does not suit {freqs.size} frequencies")
+    levels = []
+    for response in responses:
+        if abs(response[0].imag) > 0.05 * abs(response[0]):
+            raise FitError("a response is not flat at the first frequency")
+        levels.append(response[0].real)
+    columns = powers(freqs, order)
+    count = len(responses)
+    denominator_values = np.ones(freqs.size, dtype=complex)
+    for _ in range(iterations):
+        blocks, targets = [], []
+        for index, (response, level) in enumerate(zip(responses, levels)):
+            weight = 1 / np.abs(response * denominator_values)
+            block = np.zeros((freqs.size, order + count * order), dtype=complex)
+            block[:, :order] = -response[:, None] * columns[:, 1:] * weight[:, None]
+            block[:, order + index * order:order + (index + 1) * order] = columns[:, 1:] * weight[:, None]
+            blocks.append(block)
+            targets.append((response - level) * weight)
+        matrix, target = np.vstack(blocks), np.concatenate(targets)
+        matrix, target = np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag])
+        scale = np.linalg.norm(matrix, axis=0)
+        if np.any(scale == 0):
+            raise FitError("the supply fit has a column without data")
+        solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
+        denominator = np.concatenate([[1.0], solution[:order]])
+        denominator_values = columns @ denominator
+    numerators = [np.concatenate([[level], solution[order + index * order:order + (index + 1) * order]])
+                  for index, level in enumerate(levels)]
+    poles = np.roots(denominator[::-1])
+    if np.any(poles.real >= 0):
+        raise FitError("the fitted supply response has a pole in the right half plane")
+    return numerators, denominator
+
+
+def worst_db(freqs, first, second, top=20e6):
+    """Worst magnitude difference in dB between two responses, from the first frequency to top."""
+    freqs, (first, second) = _responses(freqs, [first, second])
+    band = freqs <= top * (1 + 1e-9)
+    if band.sum() < 2:
+        raise FitError(f"fewer than 2 frequencies up to {top:g} Hz")
+    return float(np.abs(20 * np.log10(np.abs(first[band]) / np.abs(second[band]))).max())
 
 
 def fit_source_resistance(codes, ohms):
@@ -366,30 +414,37 @@ def output_deck(reference, code, temp, supply):
     return deck.replace("Cload VREF 0 10p", "Cload VREF 0 10p\nIprobe 0 VREF dc 0 ac 1")
 
 
-def fit_supply_level(codes, gains):
-    """PSR0 + PSR1 k / 63, the DC supply transfer as a straight line in the code k."""
-    codes = _array("codes", codes, 1)
-    gains = _array("gains", gains, 1)
-    if codes.size != gains.size or np.unique(codes).size < 2:
-        raise FitError("the supply level needs 2 distinct codes, each with a gain")
-    slope, level = np.polyfit(codes / 63, gains, 1)
-    return float(level), float(slope)
-
-
 def fit_supply(freqs, responses, codes=SUPPLY_CODES):
-    """Signed DC level against code, zero and poles of the supply response, each taken into the load."""
+    """The supply response at the pin into 10 pF, as code-0 and code-63 numerators on one denominator.
+
+    The model takes N(s) = N_0(s) + (k / 63) (N_63(s) - N_0(s)) for code k, so its DC transfer is a
+    straight line in the code, as the transistors' is.
+    """
+    codes = list(codes)
     if len(responses) != len(codes):
         raise FitError(f"{len(responses)} supply responses for {len(codes)} codes")
-    dc = []
-    for code, re_im in zip(codes, responses):
-        response = re_im[:, 0] + 1j * re_im[:, 1]
-        if abs(response[0].imag) > 0.05 * abs(response[0]):
-            raise FitError(f"the supply response at code {code} is not flat at the first frequency")
-        dc.append(response[0].real)
-    level, slope = fit_supply_level(codes, dc)
-    middle = responses[list(codes).index(32)]
-    fz, fp1, fp2 = fit_poles(freqs, middle[:, 0] + 1j * middle[:, 1])
-    return {"PSR0": level, "PSR1": slope, "FZ": fz, "FP1": fp1, "FP2": fp2}
+    if 0 not in codes or 63 not in codes:
+        raise FitError("the supply fit needs codes 0 and 63")
+    ends = [np.asarray(responses[codes.index(code)], dtype=float) for code in (0, 63)]
+    for code, columns in zip((0, 63), ends):
+        if columns.ndim != 2 or columns.shape[1] != 2:
+            raise FitError(f"the supply response at code {code} is not real and imaginary columns")
+    (low, high), denominator = fit_rational(freqs, [columns[:, 0] + 1j * columns[:, 1] for columns in ends])
+    params = {"PSR0": low[0], "PSR1": high[0] - low[0]}
+    for index in range(1, SUPPLY_ORDER + 1):
+        params[f"SA{index}"] = low[index]
+        params[f"SB{index}"] = high[index] - low[index]
+        params[f"SD{index}"] = denominator[index]
+    return {key: float(value) for key, value in params.items()}
+
+
+def supply_numerator(params, code):
+    """Numerator and denominator coefficients of the model's supply response at one code."""
+    share = code / 63
+    numerator = [params["PSR0"] + share * params["PSR1"]]
+    numerator += [params[f"SA{index}"] + share * params[f"SB{index}"] for index in range(1, SUPPLY_ORDER + 1)]
+    denominator = [1.0] + [params[f"SD{index}"] for index in range(1, SUPPLY_ORDER + 1)]
+    return np.array(numerator), np.array(denominator)
 
 
 # MODEL RUN
@@ -491,6 +546,23 @@ def characterise(reference, folder, supply, temp):
     for code, columns in zip(SUPPLY_CODES, responses):
         figures[f"psrr{code}_dc_db"] = -20 * math.log10(abs(columns[0, 0]))
     return params, figures
+
+
+def model_supply(osdi, params, supply, digital, folder, codes=(0, 63)):
+    """The compiled model's supply transfer V(VREF) / V(VDDA) at each code, into 10 pF, on the AC grid."""
+    from anira.ngspice import simulate
+    vectors = []
+    analysis = ["ac dec 10 0.1 100meg"]
+    for index in range(len(codes)):
+        analysis += [f"let re{index} = real(v(vref{index}) / v(vdda{index}))",
+                     f"let im{index} = imag(v(vref{index}) / v(vdda{index}))"]
+        vectors += [f"re{index}", f"im{index}"]
+    analysis.append("wrdata model_supply.txt " + " ".join(vectors))
+    deck = model_deck(osdi, [(params, code) for code in codes], supply, digital, "\n".join(analysis))
+    deck = deck.replace(f"Vsupply supply 0 {supply}\n", f"Vsupply supply 0 dc {supply} ac 1\n", 1)
+    simulate(deck, folder, "model_supply")
+    freqs, columns = read_columns(Path(folder) / "model_supply.txt", 2 * len(codes))
+    return freqs, [columns[:, 2 * index] + 1j * columns[:, 2 * index + 1] for index in range(len(codes))]
 
 
 def sweep_model(osdi, parts, supply, digital, folder, name):

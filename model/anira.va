@@ -8,7 +8,8 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5;
     electrical VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF;
     electrical lnib;                // ln(IB / I0), solved by the simulator
-    electrical zero, pole, load;    // supply path of the loop
+    electrical state1, state2, state3, state4, state5, state6, state7;     // supply path, s^0 to s^6
+    electrical shape, load;         // supply response at the pin, then with the load pole taken out
     electrical core;                // VREF before its source resistance
 
     // EMITTER RATIO
@@ -55,13 +56,34 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     parameter real VOS2 = -7.68e-11;
     parameter real VOS3 = -1.82e-12;
 
-    // SUPPLY REJECTION AND OUTPUT
+    // SUPPLY RESPONSE AND OUTPUT
+    // VREF moves by N(s) / D(s) per volt of VDDA about VDD0, with s = j f / 1 MHz, D(0) = 1, and
+    // the numerator N = NA + (code / 63) NB. PSR0 and PSR1 are NA and NB at s = 0.
+    localparam real FSCALE = 1e6;
     parameter real VDD0 = 3.3;
-    parameter real PSR0 = 4.44e-5;                  // DC change of VREF per volt of VDDA, code 0
-    parameter real PSR1 = 3.85e-5;                  // added at code 63, in a straight line with code
-    parameter real FZ = 36.3 from (0:inf);          // Hz
-    parameter real FP1 = 74.1e3 from (0:inf);
-    parameter real FP2 = 1.35e6 from (0:inf);
+    parameter real PSR0 = 4.44e-5;
+    parameter real PSR1 = 3.85e-5;
+    parameter real SA1 = 0;
+    parameter real SA2 = 0;
+    parameter real SA3 = 0;
+    parameter real SA4 = 0;
+    parameter real SA5 = 0;
+    parameter real SA6 = 0;
+    parameter real SA7 = 0;
+    parameter real SB1 = 0;
+    parameter real SB2 = 0;
+    parameter real SB3 = 0;
+    parameter real SB4 = 0;
+    parameter real SB5 = 0;
+    parameter real SB6 = 0;
+    parameter real SB7 = 0;
+    parameter real SD1 = 0;
+    parameter real SD2 = 0;
+    parameter real SD3 = 0;
+    parameter real SD4 = 0;
+    parameter real SD5 = 0;
+    parameter real SD6 = 0;
+    parameter real SD7 = 1 exclude 0;
     parameter real CLOAD = 10e-12 from (0:inf);     // F, the load that the response was fitted into
     parameter real ROUT0 = 57.36e3 from (0:inf);    // ohm, at code 0
     parameter real ROUT1 = 11.41e3;
@@ -71,7 +93,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     // There is no VDDD pin, so each pin is compared with half of the nominal 1.2 V.
     parameter real VTH = 0.6;
 
-    real code, dt, vt, nft, vos, supply;
+    real code, share, dt, vt, nft, vos, drive, top, supply;
     real r1t, rbase, rstep, r2a, r2b, kb;
     real ib, ia, iq1, vbe1, vbe2, dvbe, vref, rout;
 
@@ -101,14 +123,27 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         kb = KB * pow($temperature / (TNOM + `P_CELSIUS0), XKB);
 
         // SUPPLY PATH
-        // The supply reaches VREF through the loop's zero and two poles, unit gain at DC. The
-        // response was fitted into CLOAD, so a zero at ROUT CLOAD cancels the pole that ROUT and that
-        // load add again at the pin, at every code.
-        rout = ROUT0 + ROUT1 * code / 63 + ROUT2 * (code / 63) * (code / 63);
-        I(zero) <+ V(zero) + ddt(V(zero)) / (`M_TWO_PI * FP1) - V(VDDA, VSSA) - ddt(V(VDDA, VSSA)) / (`M_TWO_PI * FZ);
-        I(pole) <+ V(pole) + ddt(V(pole)) / (`M_TWO_PI * FP2) - V(zero);
-        I(load) <+ V(load) - V(pole) - ddt(V(pole)) * rout * CLOAD;
-        supply = V(load) - VDD0;
+        // The states hold X, sX ... s^6 X with D(s) X = VDDA - VDD0, so N(s) X is the response.
+        // The response was fitted into CLOAD, so a zero at ROUT CLOAD cancels the pole that ROUT
+        // and that load add again at the pin.
+        share = code / 63;
+        rout = ROUT0 + ROUT1 * share + ROUT2 * share * share;
+        drive = V(VDDA, VSSA) - VDD0;
+        I(state1) <+ ddt(V(state1)) / (`M_TWO_PI * FSCALE) - V(state2);
+        I(state2) <+ ddt(V(state2)) / (`M_TWO_PI * FSCALE) - V(state3);
+        I(state3) <+ ddt(V(state3)) / (`M_TWO_PI * FSCALE) - V(state4);
+        I(state4) <+ ddt(V(state4)) / (`M_TWO_PI * FSCALE) - V(state5);
+        I(state5) <+ ddt(V(state5)) / (`M_TWO_PI * FSCALE) - V(state6);
+        I(state6) <+ ddt(V(state6)) / (`M_TWO_PI * FSCALE) - V(state7);
+        top = (drive - V(state1) - SD1 * V(state2) - SD2 * V(state3) - SD3 * V(state4) - SD4 * V(state5)
+               - SD5 * V(state6) - SD6 * V(state7)) / SD7;
+        I(state7) <+ ddt(V(state7)) / (`M_TWO_PI * FSCALE) - top;
+        supply = (PSR0 + share * PSR1) * V(state1) + (SA1 + share * SB1) * V(state2)
+               + (SA2 + share * SB2) * V(state3) + (SA3 + share * SB3) * V(state4)
+               + (SA4 + share * SB4) * V(state5) + (SA5 + share * SB5) * V(state6)
+               + (SA6 + share * SB6) * V(state7) + (SA7 + share * SB7) * top;
+        I(shape) <+ V(shape) - supply;
+        I(load) <+ V(load) - V(shape) - ddt(V(shape)) * rout * CLOAD;
         vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
 
         // BRANCH CURRENTS
@@ -127,7 +162,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         I(lnib) <+ r1t * ib - (dvbe - vos);
 
         // OUTPUT TAP
-        vref = vbe1 + (rbase + code * rstep) * ia + (PSR0 + PSR1 * code / 63) * supply;
+        vref = vbe1 + (rbase + code * rstep) * ia + V(load);
         V(core, VSSA) <+ vref;
         I(core, VREF) <+ V(core, VREF) / rout;
     end

@@ -126,54 +126,115 @@ def test_offset_at_few_temperatures_fails():
         model.fit_offset([27, 27, 27, 27, 27], np.zeros(5))
 
 
-def supply_columns(gains, shape):
-    return [np.column_stack([(gain * shape).real, (gain * shape).imag]) for gain in gains]
+FREQS = np.logspace(-1, 8, 91)
+POLES = np.array([0.01, 0.05, 0.2, 0.5, 1.0, 3.0, 10.0])     # in units of model.SUPPLY_SCALE
+ZEROS = np.array([4e-5, 0.3, 2.0, 5.0, 20.0, 40.0, 80.0])
 
 
-def test_supply_gain_keeps_its_sign():
-    freqs = np.logspace(0, 8, 81)
-    shape = (1 + 1j * freqs / 3e3) / ((1 + 1j * freqs / 4e5) * (1 + 1j * freqs / 2e4))
-    for sign in (-1, 1):
-        found = model.fit_supply(freqs, supply_columns(sign * np.array([4e-5, 6e-5, 8e-5]), shape))
-        assert found["PSR0"] == pytest.approx(sign * 4e-5, rel=0.01)
+def synthetic(level, zeros=ZEROS, poles=POLES):
+    """Numerator and denominator coefficients, lowest power first, with D(0) = 1 and N(0) = level."""
+    numerator = level * np.poly(-zeros)[::-1] / np.prod(zeros)
+    denominator = np.poly(-poles)[::-1] / np.prod(poles)
+    return numerator, denominator
 
 
-def test_supply_level_follows_the_code_in_both_directions():
-    assert model.fit_supply_level([0, 32, 63], [4.44e-5, 6.40e-5, 8.28e-5]) == \
-        pytest.approx((4.44e-5, 3.84e-5), rel=0.01)
-    assert model.fit_supply_level([0, 32, 63], [8.28e-5, 6.40e-5, 4.44e-5]) == \
-        pytest.approx((8.28e-5, -3.84e-5), rel=0.01)
+def synthetic_params(low=4.4e-5, high=8.3e-5):
+    (low_numerator, denominator), (high_numerator, _) = synthetic(low), synthetic(high, ZEROS * 1.5)
+    params = {"PSR0": low, "PSR1": high - low}
+    for index in range(1, model.SUPPLY_ORDER + 1):
+        params[f"SA{index}"] = low_numerator[index]
+        params[f"SB{index}"] = high_numerator[index] - low_numerator[index]
+        params[f"SD{index}"] = denominator[index]
+    return params
 
 
-def test_supply_fit_with_a_missing_code_fails():
-    freqs = np.logspace(0, 8, 81)
+def synthetic_columns(params, codes=(0, 32, 63)):
+    columns = []
+    for code in codes:
+        response = model.rational(FREQS, *model.supply_numerator(params, code))
+        columns.append(np.column_stack([response.real, response.imag]))
+    return columns
+
+
+def test_rational_is_one_at_dc_and_falls_past_a_pole():
+    numerator, denominator = synthetic(1.0, np.full(7, 1e3), POLES)
+    response = model.rational([1e-3, 1e5], numerator, denominator)
+    assert abs(response[0]) == pytest.approx(1, abs=1e-6)
+    # the poles at 10 and 50 kHz alone take 100 kHz down to 0.044
+    assert 0.035 < abs(response[1]) < 0.045
+
+
+def test_supply_fit_returns_the_response_it_was_made_from():
+    truth = synthetic_params()
+    found = model.fit_supply(FREQS, synthetic_columns(truth))
+    assert found["PSR0"] == pytest.approx(4.4e-5, rel=1e-6)
+    assert found["PSR1"] == pytest.approx(3.9e-5, rel=1e-6)
+    for code in (0, 32, 63):
+        fitted = model.rational(FREQS, *model.supply_numerator(found, code))
+        made = model.rational(FREQS, *model.supply_numerator(truth, code))
+        assert model.worst_db(FREQS, fitted, made, top=1e8) < 0.01
+
+
+def test_supply_level_keeps_its_sign_and_direction():
+    for low, high in ((4.4e-5, 8.3e-5), (8.3e-5, 4.4e-5), (-4.4e-5, -8.3e-5)):
+        found = model.fit_supply(FREQS, synthetic_columns(synthetic_params(low, high)))
+        assert found["PSR0"] == pytest.approx(low, rel=1e-6)
+        assert found["PSR0"] + found["PSR1"] == pytest.approx(high, rel=1e-6)
+
+
+def test_supply_fit_without_code_63_fails():
+    columns = synthetic_columns(synthetic_params())
+    with pytest.raises(FitError, match="codes 0 and 63"):
+        model.fit_supply(FREQS, columns, codes=(0, 32, 62))
     with pytest.raises(FitError, match="2 supply responses for 3 codes"):
-        model.fit_supply(freqs, supply_columns([4e-5, 8e-5], np.ones(81)))
+        model.fit_supply(FREQS, columns[:2])
 
 
-def test_supply_level_with_one_code_fails():
-    with pytest.raises(FitError, match="2 distinct"):
-        model.fit_supply_level([32, 32], [6e-5, 6e-5])
+def test_rational_fit_refuses_a_pole_in_the_right_half_plane():
+    response = 1e-4 / (1 - 1j * FREQS / 1e5)
+    with pytest.raises(FitError, match="right half plane"):
+        model.fit_rational(FREQS, [response], order=1)
+
+
+@pytest.mark.parametrize("case", ["short", "backwards", "zero", "nan"])
+def test_rational_fit_of_garbled_input_fails(case):
+    response = model.rational(FREQS, *synthetic(1e-4))
+    freqs = FREQS
+    if case == "short":
+        response = response[:-1]
+    elif case == "backwards":
+        freqs = FREQS[::-1]
+    elif case == "zero":
+        response = response.copy()
+        response[5] = 0
+    else:
+        response = response.copy()
+        response[5] = np.nan
+    with pytest.raises(FitError):
+        model.fit_rational(freqs, [response])
+
+
+def test_worst_db_is_the_largest_in_either_order_and_stops_at_the_top():
+    first = np.ones(FREQS.size, dtype=complex)
+    second = first.copy()
+    second[10] = 2.0               # 6.02 dB at 1.26 Hz
+    second[20] = 0.25              # -12.04 dB at 126 Hz
+    second[-1] = 100.0             # 40 dB at 100 MHz, past 20 MHz
+    assert model.worst_db(FREQS, first, second) == pytest.approx(12.04, abs=0.01)
+    assert model.worst_db(FREQS, second, first) == pytest.approx(12.04, abs=0.01)
+    assert model.worst_db(FREQS, first, second, top=1e8) == pytest.approx(40, abs=0.01)
+
+
+def test_worst_db_of_garbled_input_fails():
+    with pytest.raises(FitError):
+        model.worst_db(FREQS, np.ones(FREQS.size), np.ones(FREQS.size - 1))
+    with pytest.raises(FitError):
+        model.worst_db(FREQS, np.ones(FREQS.size), np.zeros(FREQS.size))
+    with pytest.raises(FitError, match="fewer than 2"):
+        model.worst_db(FREQS, np.ones(FREQS.size), np.ones(FREQS.size), top=0.05)
 
 
 # SMALL SIGNAL
-
-def test_poles_and_zero_are_found_and_ordered():
-    freqs = np.logspace(0, 8, 81)
-    response = 2e-4 * (1 + 1j * freqs / 3e3) / ((1 + 1j * freqs / 4e5) * (1 + 1j * freqs / 2e4))
-    fz, fp1, fp2 = model.fit_poles(freqs, response)
-    assert fz == pytest.approx(3e3, rel=0.05)
-    assert fp1 == pytest.approx(2e4, rel=0.05)
-    assert fp2 == pytest.approx(4e5, rel=0.05)
-
-
-def test_poles_of_a_garbled_response_fail():
-    freqs = np.logspace(0, 8, 81)
-    with pytest.raises(FitError):
-        model.fit_poles(freqs, np.full(80, 1e-4))
-    with pytest.raises(FitError):
-        model.fit_poles(freqs[::-1], np.full(81, 1e-4))
-
 
 def test_source_resistance_passes_through_the_three_codes():
     found = model.fit_source_resistance([0, 32, 63], [57e3, 55e3, 36e3])
@@ -292,6 +353,16 @@ def test_compiled_model_reads_the_code_from_the_pins(tmp_path):
     assert 2.5e-3 < volts[1] - volts[0] < 4.5e-3
     assert volts[3] - volts[0] == pytest.approx(63 * (volts[1] - volts[0]), rel=0.02)
     assert volts[2] == pytest.approx(1.042, abs=0.01)
+
+
+def test_compiled_model_gives_the_fitted_supply_response(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    osdi = model.compile_model(tmp_path)
+    params = {**synthetic_params(), "ROUT0": 57e3, "ROUT1": 11e3, "ROUT2": -32e3}
+    freqs, responses = model.model_supply(osdi, params, 3.3, 1.2, tmp_path, codes=(0, 32, 63))
+    for code, response in zip((0, 32, 63), responses):
+        fitted = model.rational(freqs, *model.supply_numerator(params, code))
+        assert model.worst_db(freqs, response, fitted, top=1e8) < 0.01, code
 
 
 def test_compile_without_openvaf_fails(tmp_path, monkeypatch):

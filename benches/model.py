@@ -37,20 +37,21 @@ try:
         raise model.FitError("the model sweep's temperatures differ from the transistors'")
     error_mv = model.worst_difference(volts, rows[0]) * 1e3
 
-    # supply transfer at both ends of the code, into the harness's 10 pF
-    freqs, responses = model.model_supply(osdi, params, supply, digital, folder)
-    psrr_error_db = 0.0
-    for code, response in zip((0, 63), responses):
+    # supply transfer at both ends of the code, and code 32 between them, into the harness's 10 pF
+    freqs, responses = model.model_supply(osdi, params, supply, digital, folder, codes=model.SUPPLY_CODES)
+    supply_error = {}
+    for code, response in zip(model.SUPPLY_CODES, responses):
         scale, columns = model.read_columns(folder / f"supply_{code}.txt", 2)
         if not np.allclose(scale, freqs):
             raise model.FitError(f"the model's supply run has other frequencies than the transistors' at code {code}")
-        psrr_error_db = max(psrr_error_db, model.worst_db(freqs, response, columns[:, 0] + 1j * columns[:, 1]))
+        supply_error[code] = model.worst_db(freqs, response, columns[:, 0] + 1j * columns[:, 1])
 except (SimulationError, model.FitError) as error:
     sys.exit(f"model run failed: {error}")
 
 (folder / "fit.model").write_text(model.model_card("anira_fit", params) + "\n")
 print(f"error_mv = {error_mv:.4f}")
-print(f"psrr_error_db = {psrr_error_db:.3f}")
+print(f"psrr_error_db = {max(supply_error[0], supply_error[63]):.3f}")
+print(f"psrr_error32_db = {supply_error[32]:.3f}")
 print(f"code = {result.code}")
 print(f"nf = {params['NF']:.5f}")
 print(f"r1_kohm = {params['R1'] / 1e3:.4f}")

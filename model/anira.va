@@ -12,6 +12,8 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     electrical shape, load;         // supply response at the pin, then with the load pole taken out
     electrical core;                // VREF before its source resistance
 
+    // The defaults are the model bench's fit at tt on the extracted core.
+
     // EMITTER RATIO
     // Q2 is eight units of Q1's size. The ratio is the design's and is never fitted.
     localparam real N = 8.0;
@@ -19,75 +21,75 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
 
     // DIODE, ONE npn13G2 UNIT
     parameter real TNOM = 27.0;                     // C
-    parameter real VG0 = 1.0108;
-    parameter real VBE0 = 0.66531;                  // at I0 and TNOM
-    parameter real XTI = 1.884;
-    parameter real KT2 = -3.625e-3;                 // 1/K
-    parameter real NF = 1.02339;
-    parameter real TNF = 1.688e-4;                  // 1/K
-    parameter real RS = 29.3;                       // ohm
+    parameter real VG0 = 1.0108052;
+    parameter real VBE0 = 0.66531411;               // at I0 and TNOM
+    parameter real XTI = 1.8844174;
+    parameter real KT2 = -0.0036248425;             // 1/K
+    parameter real NF = 1.0233899;
+    parameter real TNF = 0.00016884014;             // 1/K
+    parameter real RS = 29.279056;                  // ohm
     parameter real AREA1 = 1.0 from (0:inf);        // Q1 against one unit
     parameter real AREA2 = 1.0 from (0:inf);        // each Q2 unit against one unit
 
     // BASE CURRENT OF THE BIAS COPY, AS A SHARE OF Q1's CURRENT
-    parameter real KB = 1.327e-3;
-    parameter real XKB = 1.97;
+    parameter real KB = 0.0013273606;
+    parameter real XKB = 1.9718808;
 
     // RESISTORS, R (1 + TC1 dT + TC2 dT^2)
-    parameter real R1 = 13.766e3 from (0:inf);
-    parameter real R1TC1 = 1.638e-4;
-    parameter real R1TC2 = 4.38e-7;
-    parameter real RBASE = 56.817e3 from (0:inf);   // VA to tap 0
-    parameter real RBASETC1 = 1.631e-4;
-    parameter real RBASETC2 = 3.98e-7;
-    parameter real RSTEP = 874.9 from (0:inf);      // one tap to the next
-    parameter real RSTEPTC1 = 1.252e-4;
-    parameter real RSTEPTC2 = 3.84e-7;
-    parameter real RTOP = 27.536e3 from (0:inf);    // tap 63 to VTOP
-    parameter real RTOPTC1 = 1.643e-4;
-    parameter real RTOPTC2 = 3.98e-7;
-    parameter real R2B = 139.429e3 from (0:inf);
-    parameter real R2BTC1 = 1.639e-4;
-    parameter real R2BTC2 = 3.98e-7;
+    parameter real R1 = 13766.384 from (0:inf);
+    parameter real R1TC1 = 0.00016381777;
+    parameter real R1TC2 = 4.3754318e-07;
+    parameter real RBASE = 56817.309 from (0:inf);  // VA to tap 0
+    parameter real RBASETC1 = 0.00016309079;
+    parameter real RBASETC2 = 3.9750631e-07;
+    parameter real RSTEP = 874.92881 from (0:inf);  // one tap to the next
+    parameter real RSTEPTC1 = 0.00012519231;
+    parameter real RSTEPTC2 = 3.8398305e-07;
+    parameter real RTOP = 27535.645 from (0:inf);   // tap 63 to VTOP
+    parameter real RTOPTC1 = 0.00016430478;
+    parameter real RTOPTC2 = 3.9796475e-07;
+    parameter real R2B = 139428.66 from (0:inf);
+    parameter real R2BTC1 = 0.00016392825;
+    parameter real R2BTC2 = 3.9786856e-07;
 
     // AMPLIFIER OFFSET, V(VA) - V(VB), AT VDD0
-    parameter real VOS0 = -3.71e-6;
-    parameter real VOS1 = 6.48e-9;                  // V/K
-    parameter real VOS2 = -7.68e-11;
-    parameter real VOS3 = -1.82e-12;
+    parameter real VOS0 = -3.7119157e-06;
+    parameter real VOS1 = 6.4814207e-09;            // V/K
+    parameter real VOS2 = -7.6779576e-11;
+    parameter real VOS3 = -1.8158597e-12;
 
     // SUPPLY RESPONSE AND OUTPUT
     // VREF moves by N(s) / D(s) per volt of VDDA about VDD0, with s = j f / 1 MHz, D(0) = 1, and
     // the numerator N = NA + (code / 63) NB. PSR0 and PSR1 are NA and NB at s = 0.
     localparam real FSCALE = 1e6;
     parameter real VDD0 = 3.3;
-    parameter real PSR0 = 4.44e-5;
-    parameter real PSR1 = 3.85e-5;
-    parameter real SA1 = 0;
-    parameter real SA2 = 0;
-    parameter real SA3 = 0;
-    parameter real SA4 = 0;
-    parameter real SA5 = 0;
-    parameter real SA6 = 0;
-    parameter real SA7 = 0;
-    parameter real SB1 = 0;
-    parameter real SB2 = 0;
-    parameter real SB3 = 0;
-    parameter real SB4 = 0;
-    parameter real SB5 = 0;
-    parameter real SB6 = 0;
-    parameter real SB7 = 0;
-    parameter real SD1 = 0;
-    parameter real SD2 = 0;
-    parameter real SD3 = 0;
-    parameter real SD4 = 0;
-    parameter real SD5 = 0;
-    parameter real SD6 = 0;
-    parameter real SD7 = 1 exclude 0;
+    parameter real PSR0 = 4.443862e-05;
+    parameter real PSR1 = 3.8468932e-05;
+    parameter real SA1 = 1.2154288;
+    parameter real SA2 = 4.283182;
+    parameter real SA3 = 7.8307525;
+    parameter real SA4 = 2.184265;
+    parameter real SA5 = 0.093719735;
+    parameter real SA6 = 0.0022521367;
+    parameter real SA7 = 3.3549549e-06;
+    parameter real SB1 = 1.0703328;
+    parameter real SB2 = 3.7269358;
+    parameter real SB3 = 4.4115024;
+    parameter real SB4 = 2.6972572;
+    parameter real SB5 = 0.21351515;
+    parameter real SB6 = -2.4551182e-05;
+    parameter real SB7 = -1.9504756e-07;
+    parameter real SD1 = 17.189694;
+    parameter real SD2 = 52.234391;
+    parameter real SD3 = 105.08089;
+    parameter real SD4 = 96.975748;
+    parameter real SD5 = 15.346257;
+    parameter real SD6 = 0.6217483;
+    parameter real SD7 = 0.0030245246 exclude 0;
     parameter real CLOAD = 10e-12 from (0:inf);     // F, the load that the response was fitted into
-    parameter real ROUT0 = 57.36e3 from (0:inf);    // ohm, at code 0
-    parameter real ROUT1 = 11.41e3;
-    parameter real ROUT2 = -32.33e3;
+    parameter real ROUT0 = 57362.242 from (0:inf);  // ohm, at code 0
+    parameter real ROUT1 = 11411.924;
+    parameter real ROUT2 = -32325.808;
 
     // TRIM INPUTS
     // There is no VDDD pin, so each pin is compared with half of the nominal 1.2 V.

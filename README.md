@@ -219,9 +219,11 @@ the model states as a constant and never fits. R1 carries VBE1 - VBE2 less the a
 which is NF VT ln 8 over R1 when the branch currents are equal. R2A and R2B set the ratio of the
 branch currents, and VREF is VBE1 plus the tap's share of R2A times Q1's branch current. Every
 resistor has its own TC1 and TC2, and the base current of the bias block's npn is added to Q1's
-branch. The amplifier's offset follows temperature. VREF follows VDDA by the DC rejection of the
-transistors through one zero and two poles, and leaves through a source resistance that depends on
-the code. The trim pins are read as levels against 0.6 V, so the model has no events.
+branch. The amplifier's offset follows temperature. VREF follows VDDA through a seventh-order
+rational response whose numerator moves in a straight line from code 0 to code 63, so the DC
+rejection follows the code as the transistors' does, and VREF leaves through a source resistance
+that depends on the code. The trim pins are read as levels against 0.6 V, so the model has no
+events.
 
 The `model` bench fits every parameter at the corner it runs for, from runs that it makes itself
 through the sign-off's netlist:
@@ -231,19 +233,43 @@ through the sign-off's netlist:
   is never seen;
 - the resistor chain at VA and VTOP levels, for R2A, its taps and R2B with their TCs;
 - the bias block's npn on Q1's diode, for its base current;
-- the whole reference, for the offset V(va) - V(vb) against temperature, the supply response from
-  an AC run, and the source resistance at codes 0, 32 and 63.
+- the whole reference, for the offset V(va) - V(vb) against temperature, and for the supply
+  response and the source resistance at codes 0, 32 and 63 from AC runs into the 10 pF load.
+
+The supply responses at codes 0 and 63 are fitted as two numerators on one denominator, from
+0.1 Hz to 100 MHz in relative error, with the measured DC transfer kept exactly. Code 32 is
+interpolated, not fitted.
 
 No level of VREF or slope of its PTAT term is fitted from the whole reference. The bench then trims
 the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
 model at the same code, and prints the largest difference as `model.error_mv`, which the
-specification's model_agreement row holds to 1 mV. `signoff sim signoff/anira.toml model` on the
-extracted core printed 0.165 mV at tt and 0.190 mV at slow on commit 274cbb7, and 0.163 mV at fast
-on commit ea5da2c, whose model differs from it only in comments. The planted fault
-`tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the layout alike, which
-LVS still matches and the bench must catch. Applied to a scratch copy with the bench and model of
+specification's model_agreement row holds to 1 mV. On commit 8b5f01f, `signoff sim
+signoff/anira.toml model` on the extracted core printed these figures:
+
+| Corner | `model.error_mv` | `model.psrr_error_db` | `model.psrr_error32_db` |
+|--------|------------------|-----------------------|-------------------------|
+| tt     | 0.1654           | 0.412                 | 1.044                   |
+| slow   | 0.190            | 0.376                 | 1.069                   |
+| fast   | 0.1632           | 0.392                 | 0.968                   |
+
+The planted fault `tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the
+layout alike, which LVS still matches and the bench must catch. Applied to a scratch copy with the bench and model of
 commit ea5da2c and rebuilt with `make netlists layout`, it made the same command print 34.06, 33.44
 and 34.36 mV at tt, slow and fast.
+
+### Limits of the model
+
+- There is no VDDD pin, so each trim pin is read against a fixed 0.6 V. In the transistors the
+  level shifters rest on code 32 while VDDD is absent, and their thresholds follow VDDD. At tt,
+  27 C and VDDA 3.3 V, TRIM5 switched at 0.64 V rising and 0.55 V falling with VDDD at 1.08 V, and
+  at 0.70 and 0.68 V with VDDD at 1.32 V. Neither is modelled.
+- The model has no dropout. At tt and 27 C it agrees with the transistors within 0.1 mV at codes 0
+  and 32 and 0.12 mV at code 63 from VDDA 3.6 V down to 1.5 V. Below that it does not hold (0.6 mV
+  at 1.4 V, 23 mV at 1.3 V).
+- The supply response holds from 0.1 Hz to 20 MHz into 10 pF. The bench prints the worst magnitude
+  difference from the transistors at codes 0 and 63 as `model.psrr_error_db`, and the one at code
+  32, which is interpolated, as `model.psrr_error32_db`. Another load moves the load pole away
+  from the zero that the model places in front of its source resistance.
 
 ## Use
 

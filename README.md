@@ -253,9 +253,9 @@ signoff/anira.toml model` on the extracted core printed these figures:
 | fast   | 0.1632           | 0.392                 | 0.968                   |
 
 The planted fault `tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the
-layout alike, which LVS still matches and the bench must catch. Applied to a scratch copy with the bench and model of
-commit ea5da2c and rebuilt with `make netlists layout`, it made the same command print 34.06, 33.44
-and 34.36 mV at tt, slow and fast.
+layout alike, which LVS still matches and the bench must catch. Applied to a scratch copy of commit 813aa25 and
+rebuilt with `make -B netlists layout`, it made the same command print 34.06, 33.44 and 34.36 mV at
+tt, slow and fast.
 
 ### Limits of the model
 

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,9 @@ TNOM = 27.0
 T0 = TNOM + 273.15
 I0 = 1e-6               # amps, the reference current of the VBE fit
 EMITTER_RATIO = 8       # the design's Q2 units per Q1, stated in model/anira.va as well
+SUPPLY_ORDER = 7         # poles of the supply response, the order that model/anira.va realises
+SUPPLY_SCALE = 1e6       # Hz, the frequency that s is scaled by in the supply fit
+SUPPLY_ITERATIONS = 40
 
 MODEL = Path(__file__).resolve().parent.parent / "model" / "anira.va"
 
@@ -169,42 +173,87 @@ def fit_offset(temps_c, offsets):
 
 # SMALL SIGNAL
 
-def fit_poles(freqs, response):
-    """Supply response normalised to DC, H(f) = (1 + j f/FZ) / ((1 + j f/FP1)(1 + j f/FP2)).
-
-    The response must be given from its flat low-frequency part up. A log grid search over the
-    three corner frequencies, refined twice, keeps the fit free of starting guesses.
-    """
+def _responses(freqs, responses):
     freqs = _array("freqs", freqs, 1)
-    if response is None:
-        raise FitError("response is missing")
-    response = np.asarray(response, dtype=complex)
-    if response.shape != freqs.shape or not np.all(np.isfinite(response)):
-        raise FitError("response must be finite and as long as freqs")
     if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
         raise FitError("freqs must be positive and increasing")
-    if abs(response[0]) == 0:
-        raise FitError("the response is zero at the first frequency")
-    target = response / response[0]
-    weight = 1 / np.abs(target)
+    if responses is None or len(responses) == 0:
+        raise FitError("the responses are missing")
+    found = []
+    for response in responses:
+        response = np.asarray(response, dtype=complex)
+        if response.shape != freqs.shape or not np.all(np.isfinite(response)):
+            raise FitError("each response must be finite and as long as freqs")
+        if np.any(response == 0):
+            raise FitError("a response is zero at some frequency")
+        found.append(response)
+    return freqs, found
 
-    def misfit(fz, fp1, fp2):
-        shape = (1 + 1j * freqs / fz) / ((1 + 1j * freqs / fp1) * (1 + 1j * freqs / fp2))
-        return np.sum(np.abs((shape - target) * weight) ** 2)
 
-    low, high = math.log10(freqs[0]), math.log10(freqs[-1]) + 2
-    centre, width = None, None
-    for span in (high - low, 1.0, 0.2):
-        axes = [np.linspace(low, high, 41)] * 3 if centre is None else \
-            [np.linspace(c - span, c + span, 21) for c in centre]
-        best = min(((misfit(*(10 ** np.array(point))), point)
-                    for point in np.array(np.meshgrid(*axes, indexing="ij")).reshape(3, -1).T),
-                   key=lambda item: item[0])
-        centre = best[1]
-    fz, fp1, fp2 = (float(10 ** value) for value in centre)
-    if fp1 > fp2:
-        fp1, fp2 = fp2, fp1
-    return fz, fp1, fp2
+def powers(freqs, order):
+    """Columns 1, s, s^2 ... with s = j f / SUPPLY_SCALE."""
+    scaled = 1j * np.asarray(freqs, dtype=float) / SUPPLY_SCALE
+    return np.column_stack([scaled ** index for index in range(order + 1)])
+
+
+def rational(freqs, numerator, denominator):
+    numerator, denominator = np.asarray(numerator, dtype=float), np.asarray(denominator, dtype=float)
+    if numerator.size != denominator.size:
+        raise FitError("numerator and denominator differ in order")
+    columns = powers(freqs, numerator.size - 1)
+    return (columns @ numerator) / (columns @ denominator)
+
+
+def fit_rational(freqs, responses, order=SUPPLY_ORDER, iterations=SUPPLY_ITERATIONS):
+    """N_k(s) / D(s) for each response k, on one denominator with D(0) = 1.
+
+    Each N_k(0) is the response's value at the first frequency, taken as DC, so the DC transfer is
+    kept exactly. Sanathanan-Koerner iterations solve for the rest, each a linear least-squares
+    problem weighted by 1 / |H_k D|, so the fit is in relative error across the band.
+    """
+    freqs, responses = _responses(freqs, responses)
+    if not isinstance(order, int) or order < 1 or freqs.size < 2 * order * (len(responses) + 1):
+        raise FitError(f"order {order!r} does not suit {freqs.size} frequencies")
+    levels = []
+    for response in responses:
+        if abs(response[0].imag) > 0.05 * abs(response[0]):
+            raise FitError("a response is not flat at the first frequency")
+        levels.append(response[0].real)
+    columns = powers(freqs, order)
+    count = len(responses)
+    denominator_values = np.ones(freqs.size, dtype=complex)
+    for _ in range(iterations):
+        blocks, targets = [], []
+        for index, (response, level) in enumerate(zip(responses, levels)):
+            weight = 1 / np.abs(response * denominator_values)
+            block = np.zeros((freqs.size, order + count * order), dtype=complex)
+            block[:, :order] = -response[:, None] * columns[:, 1:] * weight[:, None]
+            block[:, order + index * order:order + (index + 1) * order] = columns[:, 1:] * weight[:, None]
+            blocks.append(block)
+            targets.append((response - level) * weight)
+        matrix, target = np.vstack(blocks), np.concatenate(targets)
+        matrix, target = np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag])
+        scale = np.linalg.norm(matrix, axis=0)
+        if np.any(scale == 0):
+            raise FitError("the supply fit has a column without data")
+        solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
+        denominator = np.concatenate([[1.0], solution[:order]])
+        denominator_values = columns @ denominator
+    numerators = [np.concatenate([[level], solution[order + index * order:order + (index + 1) * order]])
+                  for index, level in enumerate(levels)]
+    poles = np.roots(denominator[::-1])
+    if np.any(poles.real >= 0):
+        raise FitError("the fitted supply response has a pole in the right half plane")
+    return numerators, denominator
+
+
+def worst_db(freqs, first, second, top=20e6):
+    """Worst magnitude difference in dB between two responses, from the first frequency to top."""
+    freqs, (first, second) = _responses(freqs, [first, second])
+    band = freqs <= top * (1 + 1e-9)
+    if band.sum() < 2:
+        raise FitError(f"fewer than 2 frequencies up to {top:g} Hz")
+    return float(np.abs(20 * np.log10(np.abs(first[band]) / np.abs(second[band]))).max())
 
 
 def fit_source_resistance(codes, ohms):
@@ -272,6 +321,7 @@ TEMPS = [HOT - STEP * index for index in range((HOT - COLD) // STEP + 1)]
 FIT_STEP = 15
 FIT_SWEEP = f"dc temp {HOT} {COLD} {-FIT_STEP}"
 FIT_TEMPS = TEMPS[::FIT_STEP // STEP]
+SUPPLY_CODES = (0, 32, 63)
 TAPS = 64
 LOW, HIGH = 0.7, 1.25    # volts on the resistor chain, near VA and VTOP in operation
 PROBE = 4e-6             # amps into Q1 beside the bias block's npn
@@ -347,10 +397,10 @@ def offset_deck(reference, supply):
     return reference.deck(32, 27, supply, analysis)
 
 
-def supply_deck(reference, temp, supply):
+def supply_deck(reference, code, temp, supply):
     analysis = "\n".join(["set wr_singlescale", "ac dec 10 0.1 100meg", "let ratio = v(VREF) / v(VDDA)",
-                          "let re = real(ratio)", "let im = imag(ratio)", "wrdata supply.txt re im"])
-    deck = reference.deck(32, temp, supply, analysis)
+                          "let re = real(ratio)", "let im = imag(ratio)", f"wrdata supply_{code}.txt re im"])
+    deck = reference.deck(code, temp, supply, analysis)
     if "Vsupply supply 0 {vdd}" not in deck:
         raise FitError("the harness no longer has the supply line that the AC run drives")
     return deck.replace("Vsupply supply 0 {vdd}", "Vsupply supply 0 dc {vdd} ac 1")
@@ -364,19 +414,37 @@ def output_deck(reference, code, temp, supply):
     return deck.replace("Cload VREF 0 10p", "Cload VREF 0 10p\nIprobe 0 VREF dc 0 ac 1")
 
 
-def fit_supply(freqs, re_im, rout, cload=10e-12):
-    """Zero, poles and signed DC gain of the supply response, which was taken into the load.
+def fit_supply(freqs, responses, codes=SUPPLY_CODES):
+    """The supply response at the pin into 10 pF, as code-0 and code-63 numerators on one denominator.
 
-    The model puts its own ROUT in front of the load, so it also gets FL, a zero at the pole of
-    ROUT and the load, which takes that pole back out of the fitted shape.
+    The model takes N(s) = N_0(s) + (k / 63) (N_63(s) - N_0(s)) for code k, so its DC transfer is a
+    straight line in the code, as the transistors' is.
     """
-    if not (rout > 0 and cload > 0):
-        raise FitError("the load pole needs a positive source resistance and load")
-    response = re_im[:, 0] + 1j * re_im[:, 1]
-    if abs(response[0].imag) > 0.05 * abs(response[0]):
-        raise FitError("the supply response is not flat at the first frequency")
-    fz, fp1, fp2 = fit_poles(freqs, response)
-    return {"PSR": float(response[0].real), "FZ": fz, "FP1": fp1, "FP2": fp2, "FL": 1 / (2 * math.pi * rout * cload)}
+    codes = list(codes)
+    if len(responses) != len(codes):
+        raise FitError(f"{len(responses)} supply responses for {len(codes)} codes")
+    if 0 not in codes or 63 not in codes:
+        raise FitError("the supply fit needs codes 0 and 63")
+    ends = [np.asarray(responses[codes.index(code)], dtype=float) for code in (0, 63)]
+    for code, columns in zip((0, 63), ends):
+        if columns.ndim != 2 or columns.shape[1] != 2:
+            raise FitError(f"the supply response at code {code} is not real and imaginary columns")
+    (low, high), denominator = fit_rational(freqs, [columns[:, 0] + 1j * columns[:, 1] for columns in ends])
+    params = {"PSR0": low[0], "PSR1": high[0] - low[0]}
+    for index in range(1, SUPPLY_ORDER + 1):
+        params[f"SA{index}"] = low[index]
+        params[f"SB{index}"] = high[index] - low[index]
+        params[f"SD{index}"] = denominator[index]
+    return {key: float(value) for key, value in params.items()}
+
+
+def supply_numerator(params, code):
+    """Numerator and denominator coefficients of the model's supply response at one code."""
+    share = code / 63
+    numerator = [params["PSR0"] + share * params["PSR1"]]
+    numerator += [params[f"SA{index}"] + share * params[f"SB{index}"] for index in range(1, SUPPLY_ORDER + 1)]
+    denominator = [1.0] + [params[f"SD{index}"] for index in range(1, SUPPLY_ORDER + 1)]
+    return np.array(numerator), np.array(denominator)
 
 
 # MODEL RUN
@@ -398,7 +466,23 @@ def compile_model(folder):
     return target
 
 
-def model_card(name, params):
+def declared_parameters(path=MODEL):
+    """Names of the parameters that the Verilog-A module declares, in capitals."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    names = re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", path.read_text(), re.M)
+    if not names:
+        raise FitError(f"{path} declares no parameter")
+    return {name.upper() for name in names}
+
+
+def model_card(name, params, declared=None):
+    """A .model line. ngspice ignores a name that the module lacks, so any such key is refused here."""
+    declared = declared_parameters() if declared is None else declared
+    unknown = sorted(key for key in params if key.upper() not in declared)
+    if unknown:
+        raise FitError(f"{MODEL.name} declares no parameter {', '.join(unknown)}")
     bad = [key for key, value in params.items() if not math.isfinite(float(value))]
     if bad:
         raise FitError(f"parameter {bad[0]} is not finite")
@@ -408,6 +492,7 @@ def model_card(name, params):
 def model_deck(osdi, parts, supply, digital, analysis):
     """One model instance for each (params, code) in parts, each on its own supply resistor and load."""
     lines = ["anira model", f"Vsupply supply 0 {supply}", f"Vdigital high 0 {digital}"]
+    declared = declared_parameters()
     for index, (params, code) in enumerate(parts):
         if not (isinstance(code, int) and 0 <= code <= 63):
             raise FitError(f"code {code!r} is not 0 to 63")
@@ -416,7 +501,7 @@ def model_deck(osdi, parts, supply, digital, analysis):
             level = "high" if code >> bit & 1 else "0"
             lines.append(f"Rtrim{index}_{bit} {level} trim{index}_{bit} 1k")
             pins.append(f"trim{index}_{bit}")
-        lines += [model_card(f"part{index}", params),
+        lines += [model_card(f"part{index}", params, declared),
                   f"Rsupply{index} supply vdda{index} 10",
                   f"N{index} vdda{index} 0 {' '.join(pins)} vref{index} part{index}",
                   f"Cload{index} vref{index} 0 10p"]
@@ -444,18 +529,40 @@ def characterise(reference, folder, supply, temp):
     # SOURCE RESISTANCE AND SUPPLY RESPONSE
     # The DC supply rejection is the AC run's, about the corner's supply, since the offset's own
     # supply slope is a few microvolts and near the solver's tolerance.
-    codes, ohms = [0, 32, 63], []
-    for code in codes:
+    ohms, responses, freqs = [], [], None
+    for code in SUPPLY_CODES:
         values = simulate(output_deck(reference, code, temp, supply), folder, f"output_{code}")
         ohms.append(number(values, "rout", f"output_{code}"))
         figures[f"rout{code}_kohm"] = ohms[-1] / 1e3
-    params["ROUT0"], params["ROUT1"], params["ROUT2"] = fit_source_resistance(codes, ohms)
-    simulate(supply_deck(reference, temp, supply), folder, "supply")
-    freqs, columns = read_columns(folder / "supply.txt", 2)
-    params.update(fit_supply(freqs, columns, ohms[codes.index(32)]))
+        simulate(supply_deck(reference, code, temp, supply), folder, f"supply_{code}")
+        scale, columns = read_columns(folder / f"supply_{code}.txt", 2)
+        if freqs is not None and not np.allclose(scale, freqs):
+            raise FitError(f"the supply run at code {code} has other frequencies")
+        freqs = scale
+        responses.append(columns)
+    params["ROUT0"], params["ROUT1"], params["ROUT2"] = fit_source_resistance(SUPPLY_CODES, ohms)
+    params.update(fit_supply(freqs, responses))
     params["VDD0"] = supply
-    figures["psrr_dc_db"] = -20 * math.log10(abs(params["PSR"]))
+    for code, columns in zip(SUPPLY_CODES, responses):
+        figures[f"psrr{code}_dc_db"] = -20 * math.log10(abs(columns[0, 0]))
     return params, figures
+
+
+def model_supply(osdi, params, supply, digital, folder, codes=(0, 63)):
+    """The compiled model's supply transfer V(VREF) / V(VDDA) at each code, into 10 pF, on the AC grid."""
+    from anira.ngspice import simulate
+    vectors = []
+    analysis = ["ac dec 10 0.1 100meg"]
+    for index in range(len(codes)):
+        analysis += [f"let re{index} = real(v(vref{index}) / v(vdda{index}))",
+                     f"let im{index} = imag(v(vref{index}) / v(vdda{index}))"]
+        vectors += [f"re{index}", f"im{index}"]
+    analysis.append("wrdata model_supply.txt " + " ".join(vectors))
+    deck = model_deck(osdi, [(params, code) for code in codes], supply, digital, "\n".join(analysis))
+    deck = deck.replace(f"Vsupply supply 0 {supply}\n", f"Vsupply supply 0 dc {supply} ac 1\n", 1)
+    simulate(deck, folder, "model_supply")
+    freqs, columns = read_columns(Path(folder) / "model_supply.txt", 2 * len(codes))
+    return freqs, [columns[:, 2 * index] + 1j * columns[:, 2 * index + 1] for index in range(len(codes))]
 
 
 def sweep_model(osdi, parts, supply, digital, folder, name):

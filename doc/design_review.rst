@@ -195,3 +195,55 @@ the first version, and the fix is in the present one.
      - minor
      - The time format is set to nanoseconds.
      - ``logic`` with a planted fault, read in its log
+
+Review of the Verilog-A model
+-----------------------------
+
+The model, its bench, its population run and the emitter-ratio fault were read, every fitted
+parameter was traced to the run it comes from, and the compiled model was run against the
+transistors at codes 0 and 63, at VDDA 2.7 and 3.6 V at each corner's process, in AC into the
+10 pF load, at low VDDA and at trim levels near the threshold. The model held within 0.30 mV of
+the transistors in every DC case from -40 to 125 C, and the patched core still matched in LVS with
+seven Q2. Each case below held for the first version of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The supply response was fitted at code 32 only. The transistors' DC transfer grows in a
+       straight line with the code (4.44, 6.40 and 8.28 uV/V at codes 0, 32 and 63 at tt), so the
+       model was 3.2 dB pessimistic at code 0 and 2.25 dB optimistic at code 63, and 4 dB
+       optimistic at 20 MHz and code 63.
+     - minor
+     - The supply AC is run at codes 0, 32 and 63 and fitted at codes 0 and 63 on one denominator,
+       with the numerator in a straight line with the code. The note "Model supply response
+       fitted at one code" gives the figures.
+     - ``model.psrr_error_db``, printed at every corner
+   * - A card with a misnamed parameter ran, and ngspice only noted the unknown name, so the
+       parameter fell back to its typical default at slow and fast.
+     - minor
+     - The card writer refuses any key that the model does not declare, and the defaults are
+       the typical fit.
+     - unit test in ``tests/test_model.py``
+   * - The model has no VDDD pin. With VDDD absent the transistors rest on code 32 while the model
+       reads code 0, and the transistors' input thresholds follow VDDD (0.64 V rising and 0.55 V
+       falling at 1.08 V) while the model reads each pin against 0.6 V.
+     - minor
+     - Kept, since the model has the macro's trim pins without VDDD. The README and the
+       datasheet state the limit and the thresholds.
+     - none
+   * - The model has no dropout. At VDDA 0.5 V it still gave 1.045 V.
+     - minor
+     - The README and the datasheet state that it holds from VDDA 1.5 V up (0.12 mV at code 63,
+       tt, 27 C) and not below.
+     - none
+   * - The population took VREF's spread from 10 mismatch readings, whose sigma is known only to
+       within 0.69 to 1.83 times.
+     - minor
+     - 30 fixed seeds, as for the offset row. V0's sigma came out at 21.1 mV, and every one of
+       the 1,000 parts at each corner trimmed.
+     - ``make population``; the note "Model population"

@@ -137,14 +137,18 @@ drive TRIM[5:0] of the macro directly.
 | trim | output | 6 | trim code, to TRIM[5:0] |
 
 The testbench `benches/anira_trim_tb.sv` runs in Icarus through `benches/logic.py` (the bench
-`logic`). It checks the reset code before any clock edge and while reset is held over clock edges,
-and counts every unknown output bit after reset. It writes every code from 0 to 63 and from 63 to 0,
-once as single writes and once back to back on consecutive clocks. It then changes wr_data with
-wr_en low, which must not take, and asserts reset in the middle of a held write. The script compares
-the printed counts with the bench's own FAIL and UNKNOWN lines, and fails when a count is missing.
-The planted fault `tests/faults/trim_reset_value.patch` resets the register to 0 instead. In a
-patched copy, `signoff sim signoff/anira.toml logic --corner tt` gave failures = 7 and missed the
-logic_bench row.
+`logic`). Its inputs change a quarter period after the falling edge of clk, and each check is made
+1 ns after the rising edge, so a register that writes on the wrong edge reads wrong. It checks the
+reset code before any clock edge and while reset is held over clock edges, and counts every unknown
+output bit after reset. It writes every code from 0 to 63 and from 63 to 0, once as single writes
+and once back to back on consecutive clocks. It then puts new data on the bus just after a rising
+edge, which the falling edge must leave alone, changes wr_data with wr_en low, which must not take,
+asserts reset in the middle of a held write, and clocks an unknown wr_en, after which reset must
+give code 32 with no unknown bit. The script compares the printed counts with the bench's own FAIL
+and UNKNOWN lines, and fails when a count is missing. Two planted faults aim at it:
+`tests/faults/trim_reset_value.patch` resets the register to 0, and
+`tests/faults/trim_falling_edge.patch` writes it on the falling edge. In a scratch copy, the bench
+counted 9 and 259 failures with them.
 
 `benches/flow.py` (the bench `flow`) runs the kit's stock OpenROAD flow on the register, with
 `flow/config.mk` and `flow/constraint.sdc`, inside the run's own folder. It takes about a minute on

@@ -47,8 +47,17 @@ def table(run):
         name, spec = by_about[about]
         records = rows.get(name, [])
         tt = typical(spec, [float(record["value"]) for record in records if record["where"].split()[0] == "tt"])
+        # the logic and flow commands simulate no netlist of the macro
+        if not records:
+            source = ""
+        elif all(record["netlist"] == "configured" for record in records):
+            source = "routed gates" if name.startswith("flow") else "RTL"
+        elif name == "model_agreement":
+            source = f"model against {core}"
+        else:
+            source = core
         lines.append(f"| {about} | {limit} {unit} | {'' if tt is None else f'{tt:.4g}'} | {worst} | {where} "
-                     f"| {core if records else ''} | {status.replace(' on the schematic', '')} |")
+                     f"| {source} | {status.replace(' on the schematic', '')} |")
     return lines
 
 

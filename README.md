@@ -60,10 +60,12 @@ buffer or a reservoir capacitor of its own.
 
 ## Results
 
-Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF OPEN) and `signoff run
-signoff/anira_core.toml` (SIGNOFF PASS) on commit dc2a604, tabled from their runs by
-`scripts/results.py`. In every row the core is its extracted layout, and the other blocks are
-schematics with estimated wire loads. Typical is the worst value at tt (3.3 V, 27 C) over the codes
+Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF PASS) and `signoff run
+signoff/anira_core.toml` (SIGNOFF PASS) on commit 7abc68f, tabled from their runs by
+`scripts/results.py`. In every transistor row the core is its extracted layout, and the other
+blocks are schematics with estimated wire loads. The model's row holds the Verilog-A model against
+the same netlists, the testbench rows simulate the register's RTL, and the flow rows read the
+routed register. Typical is the worst value at tt (3.3 V, 27 C) over the codes
 and samples that the row runs. Worst is taken over tt, slow (ss, wcs passives, 2.7 V, -40 C) and
 fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 
@@ -84,17 +86,17 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9154 | 0.93696 | slow code=63 | extracted | met |
 | error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.36502 | tt, sigma of 30 samples | extracted | met |
 | integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 101.3 | 116.71 | fast | extracted | met (stretch) |
-| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV |  |  |  |  | not measured |
-| self-checking bench failures | at most 0  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0  |  |  |  |  | not measured |
-| routing violations of the trim logic | at most 0  |  |  |  |  | not measured |
-| setup slack at the slow corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
-| setup slack at the fast corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
-| hold slack at the slow corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
-| hold slack at the fast corner, 5 % derate | at least 0 ns |  |  |  |  | not measured |
+| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1654 | 0.19 | slow | model against extracted | met |
+| self-checking bench failures | at most 0  | 0 | 0 | tt | RTL | met |
+| outputs unknown after reset | at most 0  | 0 | 0 | tt | RTL | met |
+| routing violations of the trim logic | at most 0  | 0 | 0 | tt | routed gates | met |
+| setup slack at the slow corner, 5 % derate | at least 0 ns | 9.631 | 9.6313 | tt | routed gates | met |
+| setup slack at the fast corner, 5 % derate | at least 0 ns | 10.88 | 10.88 | tt | routed gates | met |
+| hold slack at the slow corner, 5 % derate | at least 0 ns | 0.5677 | 0.5677 | tt | routed gates | met |
+| hold slack at the fast corner, 5 % derate | at least 0 ns | 0.1387 | 0.1387 | tt | routed gates | met |
 | spread of the end values of the three start-up runs, so that no run may end on a wrong level | at most 0.1 % | 0 | 0 | tt code=0 | extracted | met |
-| VREF less the selected tap after the powered macro is written 32, 0, 63 and 32 | at most 1 mV | 0.002013 | 0.0029077 | fast | extracted | met |
-| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.0014854 | slow vdd=3.6 | extracted | met |
+| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.002013 | 0.002908 | fast | extracted | met |
+| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.0014856 | slow vdd=3.6 | extracted | met |
 | time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 16.83 | 19.707 | slow code=0 | extracted | met |
 | PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 86.006 | fast code=63 vdd=2.7 | extracted | met |
 | PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 84.923 | fast code=63 vdd=2.7 sample 10 | extracted | met |
@@ -106,10 +108,10 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
 project's own. The last is the drawn core's own configuration, which also passed DRC (no
 violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak
-centred on the supply, with 1 ns edges. The Verilog-A model was not built and the trim register's
-benches were not yet in that run, so their rows are not measured there. The register's own figures
-are under Trim register, and every open item stands in `signoff/pending`.
-
+centred on the supply, with 1 ns edges. The same run caught the five planted faults: a start-up
+that never pulls VG (startup_level), an emitter ratio of seven (model_agreement), a reset value of
+0 and a register written on the falling edge (logic_bench), and a tap label on the wrong wire of
+the core's layout (LVS). Nothing stands open in `signoff/pending`.
 
 ## Trim
 
@@ -168,18 +170,19 @@ stock final report gives the worst slack over both corners, so a hook at the end
 (`flow/corner_slack.tcl`) writes each corner's worst setup and hold slack from the same session,
 on the extracted parasitics and with the derate. The script takes those, checks that the worst of
 them equals the stock report's figure, and takes the router's violation count from its metrics.
-The figures below are from `signoff sim signoff/anira.toml flow --corner tt` and the same command
-for `logic`, on commit 86b6208.
+The figures below are from the `flow` and `logic` benches of the sign-off run named under
+Results (commit 7abc68f). The routed register holds 52 cells (894 um2), of which 35 are buffers
+that repair hold against the 0.1 ns minimum input delay.
 
 | Figure | Limit | Result |
 |---|---|---|
 | testbench failures | at most 0 | 0 |
 | unknown outputs after reset | at most 0 | 0 |
 | routing violations | at most 0 | 0 |
-| setup slack, slow corner | at least 0 ns | 11.167 ns |
-| setup slack, fast corner | at least 0 ns | 11.528 ns |
-| hold slack, slow corner | at least 0 ns | 0.699 ns |
-| hold slack, fast corner | at least 0 ns | 0.174 ns |
+| setup slack, slow corner | at least 0 ns | 9.631 ns |
+| setup slack, fast corner | at least 0 ns | 10.880 ns |
+| hold slack, slow corner | at least 0 ns | 0.568 ns |
+| hold slack, fast corner | at least 0 ns | 0.139 ns |
 
 In the trim-write bench the register is transistors. `spice/anira_trim.py` synthesises the RTL
 with Yosys on the kit's typical Liberty and types the result out as instances of the kit's cells,
@@ -190,9 +193,9 @@ copy. In `benches/trim_write.sp` the bus signals reach the register through 200 
 edges. Reset is released at 2 us, and single clock edges at 10 to 60 us write codes 0, 63, 32, 25,
 42 and 20. Between the writes, clock edges with wr_en low and the complement of the code on the bus
 must leave the code alone. Codes 25, 42 and 20 give each trim line its own pattern, so that swapped
-lines show. VREF is read against the selected tap 0.1 us before each write and at the end. The figures are
-from `signoff sim signoff/anira.toml trim_write --corner X` on commit 86b6208 (the 3.6 V row at
-slow with `--at vdd=3.6`), with the extracted core and the other blocks as schematics. The limit is
+lines show. VREF is read against the selected tap 0.1 us before each write and at the end. The
+figures are from the trim_write and trim_write_crossing rows of the sign-off run named under
+Results (commit 7abc68f), with the extracted core and the other blocks as schematics. The limit is
 1 mV.
 
 | Corner | VDDA | VREF less the selected tap, worst of the seven reads |
@@ -247,8 +250,8 @@ interpolated, not fitted.
 No level of VREF or slope of its PTAT term is fitted from the whole reference. The bench then trims
 the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
 model at the same code, and prints the largest difference as `model.error_mv`, which the
-specification's model_agreement row holds to 1 mV. On commit 8b5f01f, `signoff sim
-signoff/anira.toml model` on the extracted core printed these figures:
+specification's model_agreement row holds to 1 mV. The model bench of the sign-off run
+named under Results (commit 7abc68f) printed these figures on the extracted core:
 
 | Corner | `model.error_mv` | `model.psrr_error_db` | `model.psrr_error32_db` |
 |--------|------------------|-----------------------|-------------------------|

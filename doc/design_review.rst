@@ -140,7 +140,11 @@ Review of the trim register and its flow
 The register, its testbench, its flow and the trim-write bench were read, and run with slips
 planted by hand (a falling-edge register, swapped and stuck bits, a synchronous reset, a missing
 wr_en, other reset values) and with the flow's minimum input delay swept. Each case below held for
-the first version, and the fix is in the present one.
+the first version, and the fix is in the present one. The failing cases were run on commit c038794
+(``signoff sim`` of logic, flow and trim_write, and OpenSTA on the flow's routed register). The
+figures in the fix column come from ``python3 benches/logic.py`` (RTL) and ``signoff sim
+signoff/anira.toml trim_write --corner tt`` (extracted core) in scratch copies of the files of
+commit 74b5e18, each with its slip applied.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +208,10 @@ parameter was traced to the run it comes from, and the compiled model was run ag
 transistors at codes 0 and 63, at VDDA 2.7 and 3.6 V at each corner's process, in AC into the
 10 pF load, at low VDDA and at trim levels near the threshold. The model held within 0.30 mV of
 the transistors in every DC case from -40 to 125 C, and the patched core still matched in LVS with
-seven Q2. Each case below held for the first version of the model.
+seven Q2. Each case below held for the first version of the model. These figures come from
+``signoff sim signoff/anira.toml model`` at each corner on commit 88e0aab (extracted core) and from
+the review's own ngspice runs of the compiled model outside signoff. Which core netlist those own
+runs used was not recorded, and their scripts were not kept.
 
 .. list-table::
    :header-rows: 1

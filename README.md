@@ -149,8 +149,9 @@ asserts reset in the middle of a held write, and clocks an unknown wr_en, after 
 give code 32 with no unknown bit. The script compares the printed counts with the bench's own FAIL
 and UNKNOWN lines, and fails when a count is missing. Two planted faults aim at it:
 `tests/faults/trim_reset_value.patch` resets the register to 0, and
-`tests/faults/trim_falling_edge.patch` writes it on the falling edge. In a scratch copy, the bench
-counted 9 and 259 failures with them.
+`tests/faults/trim_falling_edge.patch` writes it on the falling edge. `python3 benches/logic.py`
+in scratch copies of the files of commit 74b5e18, each with one patch applied, counted 9 and 259
+failures.
 
 `benches/flow.py` (the bench `flow`) runs the kit's stock OpenROAD flow on the register, with
 `flow/config.mk` and `flow/constraint.sdc`, inside the run's own folder. It takes about a minute on
@@ -265,6 +266,10 @@ rebuilt with `make -B netlists layout`, it made the same command print 34.06, 33
 tt, slow and fast.
 
 ### Limits of the model
+
+The thresholds and the low-VDDA figures below come from ngspice runs of the transistors and the
+compiled model outside signoff, made while the supply fit was reworked (commits 41507d0 to
+63125bb). Their scripts were not kept, and which core netlist they used was not recorded.
 
 - There is no VDDD pin, so each trim pin is read against a fixed 0.6 V. In the transistors the
   level shifters rest on code 32 while VDDD is absent, and their thresholds follow VDDD. At tt,

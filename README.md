@@ -218,6 +218,11 @@ from LVS in the run named under Results).
 
 ![bg_core layout](doc/bg_core_layout.png)
 
+The specification also asks for a script of our own that measures two of the kit's rules, the
+distance from N+ outside a well to a substrate tie (LU.b) and the spacing beside wide lines. That
+script is not written. Sign-off runs the kit's own DRC decks on every drawn block, and their
+latch-up and metal rules judge both, while this project writes no check that sign-off makes.
+
 ## Model
 
 `model/anira.va` is a Verilog-A model of the macro for OpenVAF, with the macro's pins (VDDA, VSSA,

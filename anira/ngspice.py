@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "anira.spice"
-CELLS = ["bg_core", "bg_amp", "bg_bias", "bg_startup", "bg_level_shifter", "bg_decoder", "bg_trim_switches"]
+CELLS = ["bg_core", "bg_amp", "bg_bias", "bg_startup", "bg_vddd_detect", "bg_level_shifter", "bg_decoder",
+         "bg_trim_switches"]
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|"
@@ -29,7 +30,7 @@ def top_subckt():
 
 
 def harness(code):
-    """The testbench around the macro: supply through 10 ohm, trim pins through 1 kohm, 10 pF on VREF."""
+    """The testbench around the macro: supply through 10 ohm, trim pins and PD through 1 kohm, 10 pF on VREF."""
     lines = [f".param code={code}",
              ".func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}",
              "Vsupply supply 0 {vdd}",
@@ -38,7 +39,9 @@ def harness(code):
     for bit in range(6):
         lines += [f"Vtrim{bit} drive{bit} 0 dc {{vddd*bit({bit})}} pwl(0 0 1n {{vddd*bit({bit})}})",
                   f"Rtrim{bit} drive{bit} TRIM{bit} 1k"]
-    lines += ["Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF anira",
+    lines += ["Vpd drive_pd 0 0",
+              "Rpd drive_pd PD 1k",
+              "Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira",
               "Cload VREF 0 10p",
               NODESET]
     return "\n".join(lines)
@@ -103,13 +106,13 @@ def kit_setup(folder, temp=27, supply=3.3, digital=1.2, corner="tt"):
 
 
 def q1_cells(folder, area):
-    """The seven blocks, with Q1's emitter area scaled as a mismatch sample would scale it."""
+    """The eight blocks, with Q1's emitter area scaled as a mismatch sample would scale it."""
     plain = "XQ1 va va vssa vssa npn13G2 selft=0"
     return cells(folder, {plain: f"{plain} Nx={area:g}"})
 
 
 def cells(folder, replace=None):
-    """The seven blocks as one netlist, as signoff hands them to a command bench."""
+    """The eight blocks as one netlist, as signoff hands them to a command bench."""
     text = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
     for old, new in (replace or {}).items():
         if old not in text:

@@ -13,6 +13,8 @@ Rtrim2 drive2 TRIM2 1k
 Rtrim3 drive3 TRIM3 1k
 Rtrim4 drive4 TRIM4 1k
 Rtrim5 drive5 TRIM5 1k
-Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF anira
+Vpd drive_pd 0 0
+Rpd drive_pd PD 1k
+Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira
 Cload VREF 0 10p
 

@@ -25,9 +25,11 @@ Rb2 b2 TRIM2 1k
 Rb3 b3 TRIM3 1k
 Rb4 b4 TRIM4 1k
 Rb5 b5 TRIM5 1k
+Vpd pd_level 0 0
+Rpd pd_level PD 1k
 
 * DEVICE UNDER TEST
-Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF anira
+Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira
 Cl VREF 0 10p
 
 .include nodeset.spice

@@ -62,8 +62,12 @@ Cw_trim3 TRIM3 0 10f
 Cw_trim4 TRIM4 0 10f
 Cw_trim5 TRIM5 0 10f
 
+* POWER-DOWN
+Vpd pd_source 0 0
+Rpd pd_source PD 1k
+
 * DEVICE
-Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF anira
+Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira
 Cload VREF 0 10p
 .include nodeset.spice
 

@@ -23,9 +23,11 @@ Rt2 trim2_source TRIM2 1k
 Rt3 trim3_source TRIM3 1k
 Rt4 trim4_source TRIM4 1k
 Rt5 trim5_source TRIM5 1k
+Vpd pd_source 0 0
+Rpd pd_source PD 1k
 
 * DEVICE
-Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF anira
+Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira
 Cload VREF 0 10p
 
 * CODE

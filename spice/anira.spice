@@ -2,11 +2,12 @@
 .include bg_amp.spice
 .include bg_bias.spice
 .include bg_startup.spice
+.include bg_vddd_detect.spice
 .include bg_level_shifter.spice
 .include bg_decoder.spice
 .include bg_trim_switches.spice
 
-.subckt anira VDDA VSSA VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF
+.subckt anira VDDA VSSA VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF
 
 * REFERENCE
 Xcore vtop va vb
@@ -17,17 +18,21 @@ Xcore vtop va vb
 + VSSA bg_core
 * VB takes about 0.13 of a VTOP change and VA about 0.05, so VB goes to the inverting input
 Xamp VDDA VSSA va vb tail vpb vpc vnc vg vtop bg_amp
-Xbias VDDA VSSA va tail vpb vpc vnc bg_bias
-Xstart VDDA VSSA vg bg_startup
+Xbias VDDA VSSA va tail vpb vpc vnc pd_a pdb_a bg_bias
+Xstart VDDA VSSA vg pd_a pdb_a bg_startup
 
-* TRIM INPUTS
+* VDDD INPUTS
 * bit 5 rests high and the others low, so the switches close code 32 while VDDD is absent
-Xls0 VDDA VSSA VDDD TRIM0 VSSA t0 t0b bg_level_shifter
-Xls1 VDDA VSSA VDDD TRIM1 VSSA t1 t1b bg_level_shifter
-Xls2 VDDA VSSA VDDD TRIM2 VSSA t2 t2b bg_level_shifter
-Xls3 VDDA VSSA VDDD TRIM3 VSSA t3 t3b bg_level_shifter
-Xls4 VDDA VSSA VDDD TRIM4 VSSA t4 t4b bg_level_shifter
-Xls5 VDDA VSSA VDDD TRIM5 VDDA t5 t5b bg_level_shifter
+Xdetect VDDA VSSA VDDD absent bg_vddd_detect
+Xls0 VDDA VSSA VDDD TRIM0 absent VSSA t0 t0b bg_level_shifter
+Xls1 VDDA VSSA VDDD TRIM1 absent VSSA t1 t1b bg_level_shifter
+Xls2 VDDA VSSA VDDD TRIM2 absent VSSA t2 t2b bg_level_shifter
+Xls3 VDDA VSSA VDDD TRIM3 absent VSSA t3 t3b bg_level_shifter
+Xls4 VDDA VSSA VDDD TRIM4 absent VSSA t4 t4b bg_level_shifter
+Xls5 VDDA VSSA VDDD TRIM5 absent VDDA t5 t5b bg_level_shifter
+* PD rests low, so the reference runs while VDDD is absent. Its VDDA copy is pd_a, as the
+* netlist does not tell PD from pd.
+Xls6 VDDA VSSA VDDD PD absent VSSA pd_a pdb_a bg_level_shifter
 
 * DECODERS
 Xfine VDDA VSSA t0 t0b t1 t1b t2 t2b
@@ -45,7 +50,7 @@ Xswitch VDDA VSSA
 + tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 fselb0 fselb1 fselb2 fselb3 fselb4 fselb5 fselb6 fselb7
 + csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 cselb0 cselb1 cselb2 cselb3 cselb4 cselb5 cselb6 cselb7
-+ VREF bg_trim_switches
++ pd_a VREF bg_trim_switches
 
 * WIRE LOADS
 * trim lines run about 150 um from the shifters to the decoders
@@ -61,6 +66,11 @@ Cw_t4 t4 VSSA 10f
 Cw_t4b t4b VSSA 10f
 Cw_t5 t5 VSSA 10f
 Cw_t5b t5b VSSA 10f
+* absent runs along the seven shifters, pd_a and pdb_a from the last of them to the bias, start-up and
+* switches
+Cw_absent absent VSSA 10f
+Cw_pd_a pd_a VSSA 30f
+Cw_pdb_a pdb_a VSSA 20f
 * select lines run along the switch row
 Cw_fsel0 fsel0 VSSA 20f
 Cw_fsel1 fsel1 VSSA 20f

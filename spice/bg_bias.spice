@@ -1,4 +1,4 @@
-.subckt bg_bias vdda vssa va tail vpb vpc vnc
+.subckt bg_bias vdda vssa va tail vpb vpc vnc pd pdb
 
 * COPY OF Q1
 * Its base sits on Q1's diode, so every bias current is a copy of the core's PTAT current and no
@@ -12,9 +12,13 @@ XCx cx vssa cap_cmim w=11.5u l=11.5u
 * COLLECTOR CLAMP
 * two NMOS diodes from a weak pull-up: the collector sits within 0.03 V of VA when the core runs
 * and stays near 1 V or less during start-up, under the npn13G2's 1.4 V
-XMw vcn vssa vdda vdda sg13_hv_pmos w=0.45u l=100u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMw vcn pd vdda vdda sg13_hv_pmos w=0.45u l=100u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMd1 vcn vcn cd vssa sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd2 cd cd vssa vssa sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* POWER-DOWN
+* vpb at VDDA cuts Mr, the tail, Mn, Mkf and the amplifier's top sources
+XMpd vpb pdb vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS REFERENCE
 * W/L 4 at 4 uA, about 0.25 V overdrive, so the cascoded copies fit at ss, -40 C and 2.7 V

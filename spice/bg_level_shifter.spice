@@ -1,4 +1,4 @@
-.subckt bg_level_shifter vdda vssa vddd in rest out outb
+.subckt bg_level_shifter vdda vssa vddd in absent rest out outb
 
 * INPUT INVERTER
 XMinp inb in vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -9,15 +9,6 @@ XMp1 out outb vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.2
 XMp2 outb out vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMn1 outb in vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ wide for the low overdrive, the latch alone flips down to 0.85 V VDDD at ss, -40 C, 3.6 V
 XMn2 out inb vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* VDDD ABSENT DETECTOR
-XMdet absent vddd vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ absent asserts near 0.87 V VDDD at ss, -40 C, 3.6 V
-XMdrop tap tap vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ lowers the source of Mweak to cut its current while VDDD is present
-XMweak absent vddd tap vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long, about 28 nA against Mdet at tt and 3.3 V
-XMkeep absent present vdda vdda sg13_hv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ holds absent high once VDDD is gone
-XMcouple vdda absent vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate capacitance lifts absent with VDDA during a ramp
-XMpp present absent vdda vdda sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMpn present absent vssa vssa sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * REST STATE
 * The rest pin is strapped to VDDA for a bit that rests high and to VSSA for one that rests low.
@@ -32,9 +23,6 @@ XMhighs highm rest vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 Cw_inb inb vssa 2f
 Cw_out out vssa 4f
 Cw_outb outb vssa 4f
-Cw_tap tap vssa 1f
-Cw_absent absent vssa 2f
-Cw_present present vssa 1f
 Cw_restb restb vssa 1f
 Cw_lowm lowm vssa 0.5f
 Cw_highm highm vssa 0.5f

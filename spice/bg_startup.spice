@@ -1,4 +1,4 @@
-.subckt bg_startup vdda vssa vg
+.subckt bg_startup vdda vssa vg pd pdb
 
 * CURRENT SENSE
 * half a copy of Mout, about 4 uA when the core runs, against a 1 uA sink; a starved state in which
@@ -8,8 +8,13 @@ XMs sense vg vdda vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u p
 XMw1 sense vdda w1 vssa sg13_hv_nmos w=0.45u l=70u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMw2 w1 vdda vssa vssa sg13_hv_nmos w=0.45u l=70u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* INVERTER
-XMip kick sense vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* KICK, NOR OF SENSE AND PD
+* In power-down VG sits at VDDA and the sense carries nothing, so the kick must be held off by pd
+* or the pull-down fights the pull-up on VG. The gate is static and keeps no state, so the kick
+* returns as soon as pd falls.
+XMipd kickp pd vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two in series at twice the width keep the inverter's threshold
+XMip kick sense kickp vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMinpd kick pd vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMin kick sense vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PULL-DOWN ON VG
@@ -18,7 +23,12 @@ XMk vg kick vssa vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * the core. The 0.6 pF turns those turns into a slow wave, on which the solver no longer stalls.
 XCk kick vssa cap_cmim w=20u l=20u
 
+* PULL-UP ON VG IN POWER-DOWN
+* turns Mout off; the amplifier's top sources are cut at the same time through vpb
+XMpu vg pdb vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * WIRE LOADS
 Cw_sense sense vssa 3f
+Cw_kickp kickp vssa 1f
 Cw_kick kick vssa 3f
 .ends bg_startup

@@ -46,3 +46,15 @@ def test_harness_drives_every_trim_pin_through_a_resistor():
     for bit in range(6):
         assert f"Rtrim{bit} drive{bit} TRIM{bit} 1k" in text
     assert "Cload VREF 0 10p" in text
+
+
+def test_harness_ties_pd_low_through_a_resistor():
+    text = harness(0)
+    assert "Vpd drive_pd 0 0" in text
+    assert "Rpd drive_pd PD 1k" in text
+
+
+def test_harness_instance_matches_the_macro_ports():
+    ports = top_subckt().split("\n")[0].split()[2:]
+    instance = next(line for line in harness(0).split("\n") if line.startswith("Xdut "))
+    assert instance.split()[1:-1] == ["VDDA", "0"] + ports[2:]

@@ -17,7 +17,7 @@ Xcore vtop va vb
 + VSSA bg_core
 * VB takes about 0.13 of a VTOP change and VA about 0.05, so VB goes to the inverting input
 Xamp VDDA VSSA va vb tail vpb vpc vnc vg vtop bg_amp
-Xbias VDDA VSSA va tail vpb vpc vnc bg_bias
+Xbias VDDA VSSA vb tail vpb vpc vnc VSSA VDDA bg_bias
 Xstart VDDA VSSA vg bg_startup
 
 * TRIM INPUTS

@@ -1,27 +1,44 @@
-.subckt bg_bias vdda vssa va tail vpb vpc vnc
+.subckt bg_bias vdda vssa vb tail vpb vpc vnc pd pdb
 
-* COPY OF Q1
-* Its base sits on Q1's diode, so every bias current is a copy of the core's PTAT current and no
-* path runs from VG back into the amplifier's bias. The base current loads VA by I / beta.
-XQb cx va vssa vssa npn13G2 selft=0
+* REPLICA OF THE Q2 BRANCH
+* Six units on VB over a copy of R1 carry 0.91 of the branch current, a ratio that holds at every
+* corner because both branches drop NF VT ln 8 across R1. The emitter resistor removes about two
+* thirds of the units' area mismatch against Q2, so by hand the copy spreads about 5.5 %, nearly
+* all of it the core's own current through Q1's single unit. Each unit is its own instance, so
+* that each draws its own mismatch.
+XQb0 cx vb ve vssa npn13G2 selft=0
+XQb1 cx vb ve vssa npn13G2 selft=0
+XQb2 cx vb ve vssa npn13G2 selft=0
+XQb3 cx vb ve vssa npn13G2 selft=0
+XQb4 cx vb ve vssa npn13G2 selft=0
+XQb5 cx vb ve vssa npn13G2 selft=0
+XRe0 ve rm vssa rppd w=2u l=53u
+XRe1 rm vssa vssa rppd w=2u l=53u
 XMcn vpb vcn cx vssa sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * With only a wire load on the collector, the solver stalled on Q1 at -40 C while the core had no
 * current, so the node carries 0.2 pF.
 XCx cx vssa cap_cmim w=11.5u l=11.5u
 
 * COLLECTOR CLAMP
-* two NMOS diodes from a weak pull-up: the collector sits within 0.03 V of VA when the core runs
-* and stays near 1 V or less during start-up, under the npn13G2's 1.4 V
-XMw vcn vssa vdda vdda sg13_hv_pmos w=0.45u l=100u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMd1 vcn vcn cd vssa sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMd2 cd cd vssa vssa sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* two NMOS diodes on a 0.2 uA pull-up, which pd turns off: the collector sits near VB when the core
+* runs and stays near 1 V or less during start-up, under the npn13G2's 1.4 V
+XMw vcn pd vdda vdda sg13_hv_pmos w=0.45u l=200u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMd1 vcn vcn cd vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd2 cd cd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PMOS REFERENCE
-* W/L 4 at 4 uA, about 0.25 V overdrive, so the cascoded copies fit at ss, -40 C and 2.7 V
-XMr vpb vpb vdda vdda sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* W/L 3.6 at 3.6 uA, about 0.25 V overdrive, so the cascoded copies fit at ss, -40 C and 2.7 V
+XMr vpb vpb vdda vdda sg13_hv_pmos w=14.5u l=4u ng=1 as=4.93p ad=4.93p ps=29.68u pd=29.68u
+
+* POWER-DOWN
+* vpb at VDDA turns off Mr, the tail, Mn, Mkf and the amplifier's top sources
+XMoff vpb pdb vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL
-XMt tc vpb vdda vdda sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 1.21 times Mr, so the tail carries 1.1 times the branch current. The crossover at ss, -40 C and
+* code 63 needs the extra tenth, and the lower currents of Mr and the clamp keep the supply current
+* where it was.
+XMt tc vpb vdda vdda sg13_hv_pmos w=17.6u l=4u ng=1 as=5.984p ad=5.984p ps=35.88u pd=35.88u
 XMtc tail vpc tc vdda sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * PMOS CASCODE BIAS
@@ -38,6 +55,8 @@ XMkf vnc vpb vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMk vnc vnc vssa vssa sg13_hv_nmos w=1u l=48u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
+Cw_ve ve vssa 3f
+Cw_rm rm vssa 2f
 Cw_vcn vcn vssa 2f
 Cw_cd cd vssa 1f
 Cw_tc tc vssa 2f

@@ -146,7 +146,7 @@ def resistance(r0, tc1, tc2, temps_c):
 
 
 def fit_base_share(temps_c, base, diode_current):
-    """KB(T) = KB0 (T/T0)^XKB, the base current of bg_bias's npn over Q1's current."""
+    """KB(T) = KB0 (T/T0)^XKB, the base current of bg_bias's copy over the Q2 branch's current."""
     temps = _array("temps_c", temps_c, 1)
     base = _array("base", base, 1)
     diode_current = _array("diode_current", diode_current, 1)
@@ -324,7 +324,7 @@ FIT_TEMPS = TEMPS[::FIT_STEP // STEP]
 SUPPLY_CODES = (0, 32, 63)
 TAPS = 64
 LOW, HIGH = 0.7, 1.25    # volts on the resistor chain, near VA and VTOP in operation
-PROBE = 4e-6             # amps into Q1 beside the bias block's npn
+PROBE = 4e-6             # amps into R1 and Q2 beside the bias copy's bases
 
 
 def _core(name, vtop, va, vb, taps):
@@ -348,11 +348,12 @@ def block_deck(header, netlist, supply):
               "", "* R2A AND R2B TOGETHER, VA LEFT ON Q1",
               f"Vbb bb 0 {LOW}", f"Vbt bt 0 {HIGH}", _core("cb", "bt", "ba", "bb", "bk"),
               "", "* BASE CURRENT OF THE BIAS COPY",
-              f"Ik 0 ka {PROBE:g}", "Ek kt 0 ka 0 1", _core("k", "kt", "ka", "kb", "kk"),
-              "Vkm ka kba 0", "Xbias vdd 0 kba ktail kvpb kvpc kvnc bg_bias", ""]
+              "* E holds VTOP on VB, so the probe current runs through R1 into Q2 and into the copy's bases.",
+              f"Ik 0 kb {PROBE:g}", "Ek kt 0 kb 0 1", _core("k", "kt", "ka", "kb", "kk"),
+              "Vkm kb kbb 0", "Xbias vdd 0 kbb ktail kvpb kvpc kvnc 0 vdd bg_bias", ""]
     vectors = ([f"v(qa{index})" for index in range(len(CURRENTS))]
                + [f"v(rb{index})" for index in range(len(CURRENTS))]
-               + ["i(Vat)", "i(Vbt)", "v(ba)", "i(Vkm)", "v(ka)"] + [f"v(ak{k})" for k in range(TAPS)])
+               + ["i(Vat)", "i(Vbt)", "v(ba)", "i(Vkm)", "v(kb)"] + [f"v(ak{k})" for k in range(TAPS)])
     lines += [".control", "set numdgt=10", "set wr_singlescale", FIT_SWEEP, "wrdata blocks.txt " + " ".join(vectors),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -366,7 +367,7 @@ def fit_blocks(table):
         raise FitError("the block sweep's temperatures are not the ones asked")
     q1 = columns[:, :count]
     vb = columns[:, count:2 * count]
-    r2a_current, both_current, va_floating, base, va_base = columns[:, 2 * count:2 * count + 5].T
+    r2a_current, both_current, va_floating, base, vb_base = columns[:, 2 * count:2 * count + 5].T
     taps = columns[:, 2 * count + 5:]
     if taps.shape[1] != TAPS:
         raise FitError(f"{taps.shape[1]} tap columns, not {TAPS}")

@@ -149,11 +149,11 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
 
         // BRANCH CURRENTS
-        // The amplifier holds VA - VB at vos, so VTOP gives R2A IA = R2B IB - vos, and IA is Q1's
-        // current with the bias copy's base current added.
+        // The amplifier holds VA - VB at vos, so VTOP gives R2A IA = R2B IB (1 + KB) - vos, since
+        // R2B also carries the bias copy's base current, and IA is Q1's current.
         ib = I0 * limexp(V(lnib));
-        ia = (r2b * ib - vos) / r2a;
-        iq1 = max(ia / (1 + kb), 1e-12);
+        ia = (r2b * ib * (1 + kb) - vos) / r2a;
+        iq1 = max(ia, 1e-12);
 
         // PTAT LOOP
         // R1 takes VBE1 - VBE2 - vos, so IB is NF VT ln(N) over R1 when the branch currents are

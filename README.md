@@ -231,8 +231,8 @@ npn13G2's VBE is written against temperature and current, and Q2 is eight such u
 the model states as a constant and never fits. R1 carries VBE1 - VBE2 less the amplifier's offset,
 which is NF VT ln 8 over R1 when the branch currents are equal. R2A and R2B set the ratio of the
 branch currents, and VREF is VBE1 plus the tap's share of R2A times Q1's branch current. Every
-resistor has its own TC1 and TC2, and the base current of the bias block's npn is added to Q1's
-branch. The amplifier's offset follows temperature. VREF follows VDDA through a seventh-order
+resistor has its own TC1 and TC2, and the base current of the bias block's copy is added to the current
+in R2B. The amplifier's offset follows temperature. VREF follows VDDA through a seventh-order
 rational response whose numerator moves in a straight line from code 0 to code 63, so the DC
 rejection follows the code as the transistors' does, and VREF leaves through a source resistance
 that depends on the code. The trim pins are read as levels against 0.6 V, so the model has no
@@ -245,7 +245,7 @@ through the sign-off's netlist:
 - R1 and Q2 at the same currents, for R1, with only VBE's slope taken from Q1, so the emitter ratio
   is never seen;
 - the resistor chain at VA and VTOP levels, for R2A, its taps and R2B with their TCs;
-- the bias block's npn on Q1's diode, for its base current;
+- the bias block's copy on a forced Q2 branch, for its base current;
 - the whole reference, for the offset V(va) - V(vb) against temperature, and for the supply
   response and the source resistance at codes 0, 32 and 63 from AC runs into the 10 pF load.
 

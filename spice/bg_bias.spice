@@ -5,7 +5,8 @@
 * corner because both branches drop NF VT ln 8 across R1. The emitter resistor removes about two
 * thirds of the units' area mismatch against Q2, so by hand the copy spreads about 5.5 %, nearly
 * all of it the core's own current through Q1's single unit. Each unit is its own instance, so
-* that each draws its own mismatch.
+* that each draws its own mismatch. Their base currents, about 0.15 % of the copy's, load VB and
+* so take part in the magic voltage.
 XQb0 cx vb ve vssa npn13G2 selft=0
 XQb1 cx vb ve vssa npn13G2 selft=0
 XQb2 cx vb ve vssa npn13G2 selft=0

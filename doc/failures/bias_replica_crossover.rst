@@ -12,12 +12,13 @@ Cause
 -----
 
 About half of the loop's gain near the crossover runs through the bias. A change of the copy's
-current moves vpb, and with it the top sources and the tail, and above the mirror's pole that
-reaches VG. In a scratch copy of the loop deck with vpb held to VDDA by 1 uF, the crossover at tt
-and code 63 fell to 139 kHz with either copy. The degenerated copy has a third of the
-transconductance of a bare unit (I / (VT (1 + ln 8)) against I / VT), while VB moves about 2.6
-times as far as VA, so the path through the bias came out weaker at code 63 and stronger at
-code 0. The supply current rose with the copy's current, which came out 0.4 % above the old one.
+current moves vpb, and with it the top sources and the tail, whose currents reach VG. In a scratch
+copy of the loop deck with vpb held to VDDA by 1 uF, the crossover at tt and code 63 fell from 243
+to 139 kHz with the new copy, and from 266 to 139 kHz with the old one. The degenerated copy has a
+third of the transconductance of a bare unit (I / (VT (1 + ln 8)) against I / VT), while VB moves
+about 2.6 times as far as VA, so the path through the bias came out weaker at code 63 and stronger
+at code 0. The supply current rose with the copy's current, which came out 0.4 % above the old
+one.
 
 Fix
 ---

@@ -1,0 +1,28 @@
+Magic voltage moved by the bias copy's base current
+===================================================
+
+With the replica of the Q2 branch, ``signoff sim signoff/anira.toml drift --corner tt --samples 20``
+(extracted core, the other blocks as schematics) gave a drift sigma of 4.73 ppm/C and at most
+23.6 ppm/C (sample 18), against 2.97 and 19.5 ppm/C (sample 3) with the copy of Q1 on the same
+seeds. The amplifier's offset at 27 C was the same in every sample within 0.02 mV. At code 32 and
+27 C, VREF read 1.06 mV higher in every sample (sigma 0.08 mV), and where a sample kept its trim
+code, its slope over temperature rose by 9.5 to 11 uV/K.
+
+Cause
+-----
+
+The six units draw 2.4, 5.5 and 11.2 nA of base current at -40, 27 and 125 C (tt), and that current
+now leaves the Q2 branch instead of the Q1 branch. Operating points at code 32 and tt on the
+extracted core, with each copy's base fed from an ideal buffer in a scratch copy of the block, gave
+the same VREF for both (1.0417 V at 27 C, -2.97 uV/K from -40 to 125 C). On VA the old copy's base
+current moved VREF by -0.3 mV and the slope by -2.9 uV/K, and on VB the new one moves them by
++0.7 mV and +7.4 uV/K. The trim still aims at the magic voltage of the generated calibration,
+which was swept on the copy of Q1, so every part is trimmed to a voltage where it slopes.
+
+Fix
+---
+
+Open. The calibration is to be swept again (``make magic``) once the bias and the amplifier have
+settled. The model's base-current term belongs on the Q2 branch now, and the model bench's block
+deck still calls the bias block with its old seven ports (ngspice: "Too few parameters for
+subcircuit type bg_bias"), so ``signoff sim signoff/anira.toml model --corner tt`` stops there.

@@ -80,7 +80,8 @@ if $offset < 5m
   meas ac ugb_hz when rr_db=0 fall=1
   meas ac pm_deg find margin when rr_db=0 fall=1
   let ugb_khz = ugb_hz / 1e3
-  print ugb_khz lf_phase_deg
+  let dc_gain_db = rr_db[0]
+  print ugb_khz lf_phase_deg dc_gain_db
 else
   echo not regulating: VA - VB is $offset V
 end

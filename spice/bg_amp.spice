@@ -1,8 +1,14 @@
 .subckt bg_amp vdda vssa inp inn tail vpb vpc vnc vg vtop
 
+* OFFSET BUDGET
+* Input-referred sigma from the kit's threshold mismatch (hv PMOS 4.5 mV um, hv NMOS 7 mV um) and
+* the gm at tt in the note "Amplifier operating point": pair 0.13, mirror 0.10, top sources 0.05,
+* mobility mismatch and cascodes 0.02, 0.17 mV in all. signoff sim signoff/anira.toml offset
+* --corner tt --samples 100 on the extracted core gave 0.16 mV.
+
 * INPUT PAIR
-* 8 x 50u/6u, 2,400 um2 a side: 4.5 mV um / sqrt(2,400) x sqrt(2) = 0.13 mV of offset sigma.
-* Moderate inversion at 2 uA, gm 41 uS a side at tt.
+* 8 x 50u/6u, 2,400 um2 a side: 4.5 mV um / sqrt(2,400) x sqrt(2) = 0.13 mV.
+* Moderate inversion at 2 uA, gm 41 uS a side.
 XM1a f2 inp tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=100.68u
 XM1b f2 inp tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=100.68u
 XM1c f2 inp tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=100.68u

@@ -58,16 +58,17 @@ let wake_short = (last_short - 101u) * 1e6
 let wake_mid = (last_mid - 350u) * 1e6
 let wake_long = (last_long - 800u) * 1e6
 
-* The current is read over the last 200 us of the long power-down, and both halves must agree, so
-* a current still falling is not taken for the leakage. It includes the current of the rshunt that
-* the sign-off puts on every node, which at leakage level is a large share of the figure.
+* The current is read over the last 100 us of the long power-down, and only if it is no larger than
+* over the 100 us before, so a current still rising is never taken. A current still falling is read
+* high. The figure includes the rshunt that the sign-off puts on every node, which at leakage level
+* is a large share of it.
 meas tran idd_early avg i(Vsupply) from=600u to=700u
 meas tran idd_late avg i(Vsupply) from=700u to=800u
 let vref_distance = abs(v(VREF))
 meas tran vref_down max vref_distance from=600u to=800u
 let idd_na = -idd_late * 1e9
-let idd_drift = abs(idd_late - idd_early) / abs(idd_late)
-set reference = "$&vref_before" idd = "$&idd_na" drift = "$&idd_drift" vref_pd = "$&vref_down"
+let idd_rise = (idd_early - idd_late) / abs(idd_late)
+set reference = "$&vref_before" idd = "$&idd_na" rise = "$&idd_rise" vref_pd = "$&vref_down"
 set wake1 = "$&wake_short" wake2 = "$&wake_mid" wake3 = "$&wake_long"
 set end1 = "$&end_short" end2 = "$&end_mid" end3 = "$&end_long"
 
@@ -93,12 +94,12 @@ let wake_ramp_us = $wake4
 print wake_1us_us wake_100us_us wake_long_us wake_ramp_us
 let pd_vref_mv = $vref_pd * 1000
 print pd_vref_mv
-let idd_drift = $drift
-if idd_drift < 0.1
+let idd_rise = $rise
+if idd_rise <= 0
   let pd_idd_na = $idd
   print pd_idd_na
 else
-  echo power-down current still moving: its halves differ by $drift
+  echo power-down current still rising, by $rise of its value
 end
 if vecmax(ends) < 1e-3
   let wake_us = vecmax(wakes)

@@ -14,7 +14,7 @@ XMweak sensed vddd drop3 drop3 sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102
 
 * KEEPER
 XMkeep sensed present vdda vdda sg13_hv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ holds sensed high once VDDD is gone
-XMpp present sensed vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpp present sensed vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long, with a wide NMOS, for a low threshold that the stack still reaches at ss, -40 C, 2.7 V
 XMpn present sensed vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcouple vdda sensed vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate capacitance lifts sensed with VDDA during a ramp
 

@@ -91,12 +91,14 @@ def main():
     worst = min((row[3], row[0], title) for title, rows in results for row in rows)
 
     text = ["Amplifier operating point", "=========================", "",
-            f"The tables were written by ``{COMMAND}`` on commit {commit}. Each case is an operating",
-            "point of the whole reference at code 32, with the drawn core's extraction and the other blocks",
-            "as schematics, run through ``signoff sim`` on the crossings configuration. The margin is Vds",
-            "less Vdsat, both from the device's own operating point, and every device of the amplifier's",
-            "signal path must keep 100 mV or more of it. The input pair is represented by one finger a side",
-            "(M1a and M2a).", "",
+            "The amplifier's drain voltages are set by the bias block's diodes (vpb, vpc and vnc) and by",
+            "Mout's gate, so its margins move with process, temperature and supply. Every device of the",
+            "signal path must keep 100 mV or more between Vds and Vdsat, both taken from the device's own",
+            "operating point. One finger a side (M1a and M2a) stands for the input pair, whose gm is eight",
+            "times the finger's. The offset budget in the amplifier's netlist takes its gm from the tt case.", "",
+            "Each case is an operating point of the whole reference at code 32, with the drawn core's",
+            "extraction and the other blocks as schematics, run through ``signoff sim`` on the crossings",
+            f"configuration by ``{COMMAND}`` on commit {commit}.", "",
             f"The least margin is {worst[0]:.0f} mV ({worst[1]}, {worst[2]}).", ""]
     for title, rows in results:
         text += [title, "-" * len(title), "", *table(rows), ""]

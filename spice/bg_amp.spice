@@ -39,9 +39,11 @@ XM8c vg vpc s8 vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 * 16u wide for a low saturation voltage: at 8u, M5 kept only 57 mV at ff and 125 C
 XM5 d1 vnc f1 vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XM6 m6d vnc f2 vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* M6b takes half of the 2 V between VG and the folding node. With M6 alone, impact ionization in
-* its drain loaded VG with about 1 Gohm and held the loop gain near 86 dB at ff and 125 C.
-XM6b vg vpb m6d vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* M6b shares the 2 V between VG and the folding node with M6. Alone, M6 loaded VG with about
+* 1.5 Gohm of impact ionization at ff and 125 C and held the loop gain near 86 dB. Its gate sits
+* on s7, which stays within 0.55 V of VDDA; on vpb, M6 fell out of saturation at ff, 2.7 V in a
+* mismatch sample with 34 % more bias current.
+XM6b vg s7 m6d vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * MIRROR
 * 16u/60u, 960 um2, gm 12.4 uS at 2.9 uA: 0.32 mV x 12.4 / 41 = 0.10 mV at the input.
@@ -56,9 +58,9 @@ XMout vtop vg vdda vdda sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u
 * COMPENSATION
 * The dominant pole is Cs on VG, tied to VDDA so that Mout's gate follows the supply above the
 * crossover. There is no Miller capacitor to VTOP, which held VG to VTOP and let 17 % of a
-* supply tone reach Mout's gate. Rs puts a left-half-plane zero near 1.3 MHz against the pole of
+* supply tone reach Mout's gate. Rs puts a left-half-plane zero near 1.5 MHz against the pole of
 * the 10 pF load behind the tap.
-XCs vdda cs cap_cmim w=78u l=78u  $ 9.1 pF
+XCs vdda cs cap_cmim w=74u l=74u  $ 8.2 pF
 XRs cs vg vssa rppd w=2u l=100u  $ 13 kohm
 
 * WIRE LOADS

@@ -37,5 +37,6 @@ Fix
 ---
 
 The Miller capacitor and Rz are gone. Cs (9.1 pF) holds VG to VDDA through Rs (13 kohm), whose
-left-half-plane zero near 1.3 MHz offsets the load's pole. The same command then gave 66.6 to
-84.2 deg of margin, 251 to 447 kHz of crossover and 32.3 dB or more of mid-band PSRR.
+left-half-plane zero near 1.3 MHz offsets the load's pole. The same command on commit df0308f
+then gave 64.6 to 75.9 deg of margin, 251 to 447 kHz of crossover and 33.5 dB or more of mid-band
+PSRR.

@@ -53,6 +53,11 @@ LINES = [
     Line("VREF peak deviation under supply ripple", "100 mV square, 20 MHz, 1 ns edges, through 10 ohm", "mV",
          ("row", "ripple"), digits=2),
     Line("Supply current", "tt only", "uA", ("row", "supply_current")),
+    Line("Supply current in power-down", "tt only, PD high", "nA", ("row", "pd_current"), digits=2),
+    Line("VREF in power-down", "codes 0 and 63", "mV", ("row", "pd_vref"), digits=3),
+    Line("Wake from power-down to 0.1 %", "PD of 1 us, 100 us and 300 us, and PD held through the VDDA ramp, "
+         "codes 0 and 63", "us", ("row", "wake")),
+    Line("Least PSRR, 10 kHz to 5 MHz", "codes 0 and 63", "dB", ("row", "psrr_midband"), worst="low"),
     Line("Output noise, 10 Hz to 100 kHz", "estimated from .noise, code 32", "uV rms", ("row", "noise")),
     Line("Source resistance of VREF", "at DC, codes 0, 32 and 63, typical at 32", "kohm",
          ("log", "recovery", "zout_kohm"), code=32),
@@ -67,7 +72,9 @@ LINES = [
     Line("Recovery to 0.1 % after a brown-out", "VDDA at 1.5 V for 20 us, codes 0 and 63", "us", ("row", "brownout")),
     Line("Loop phase margin", "10 pF on VREF, codes 0 and 63", "deg", ("row", "phase_margin"), worst="low"),
     Line("Loop crossover", "10 pF on VREF, codes 0 and 63", "kHz", ("row", "loop_crossover"), worst="low", digits=0),
+    Line("Loop gain at 10 mHz", "10 pF on VREF, codes 0 and 63", "dB", ("row", "loop_dc_gain"), worst="low", digits=0),
     Line("Amplifier input offset, sigma", "tt, 30 samples", "mV", ("row", "amp_offset"), digits=3),
+    Line("Amplifier input offset, sigma", "tt, 100 samples", "mV", ("row", "amp_offset_yield"), digits=3),
     Line("Largest npn13G2 collector-emitter voltage", "three start-up runs, codes 0 and 63", "V",
          ("row", "vce_max"), digits=3),
     Line("Verilog-A model less the transistors", "trimmed VREF, -40 to 125 C", "mV", ("row", "model_agreement"),
@@ -156,6 +163,7 @@ def characteristics(run, table, netlist):
 def pin_table(run, table):
     """The pins, with the figures of VREF and VDDA taken from the same lines as the characteristics."""
     needed = ("VREF at code 0", "VREF at code 63", "Source resistance of VREF", "Recovery to 0.1 % after that dip",
+              "Supply current in power-down", "Wake from power-down to 0.1 %",
               "Supply current")
     found = {line.parameter: summary(line, collect(line, run, table)) for line in LINES if line.parameter in needed}
 
@@ -169,10 +177,14 @@ def pin_table(run, table):
     least, typical, most = (take("Source resistance of VREF", index) for index in range(3))
     recovery = take("Recovery to 0.1 % after that dip", 2)
     current = take("Supply current", 1)
+    pd_current = take("Supply current in power-down", 1)
+    wake = take("Wake from power-down to 0.1 %", 2)
     rows = [["VDDA", "supply", "2.7 to 3.6 V", f"analog supply, {current:.1f} uA at tt"],
             ["VSSA", "ground", "0 V", "analog ground and substrate"],
             ["VDDD", "supply", "1.08 to 1.32 V", "supply of the trim inputs, which may come up after VDDA"],
             ["TRIM[5:0]", "input", "VDDD logic", "static trim code, read as code 32 while VDDD is absent"],
+            ["PD", "input", "VDDD logic", f"power-down, active high, read as low while VDDD is absent. "
+             f"{pd_current:.1f} nA from VDDA at tt in power-down, back within 0.1 % at most {wake:.1f} us after PD falls"],
             ["VREF", "output", f"{low:.2f} to {high:.2f} V over the codes, the magic voltage trimmed",
              f"unbuffered tap for 10 pF and no DC load. Source resistance {least:.0f} to {most:.0f} kohm "
              f"({typical:.0f} kohm at code 32 and tt). Back within 0.1 % at most {recovery:.1f} us after an "

@@ -157,6 +157,7 @@ def test_pin_table_figures():
     assert "     - 0.93 to 1.18 V over the codes, the magic voltage trimmed" in text
     assert "Source resistance 55 to 60 kohm (55 kohm at code 32 and tt)" in text
     assert "at most 18.4 us after" in text
+    assert "3.7 nA from VDDA at tt in power-down, back within 0.1 % at most 41.5 us after PD falls" in text
 
 
 def test_pin_table_without_a_figure_fails():

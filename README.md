@@ -4,10 +4,12 @@ Anira is a trimmed bandgap reference macro on IHP SG13G2. It sets the full scale
 microcontroller's on-chip ADC from the analog supply (VDDA, 2.7 to 3.6 V), and holds its output
 within 40 ppm/C from -40 to 125 C after a single trim at 27 C. The core is a self-biased Kuijk cell.
 Two branches of diode-connected npn13G2 at an 8:1 emitter ratio are servoed through rppd resistors
-by a two-stage Miller-compensated amplifier. The amplifier's bias is a copy of Q1's PTAT current,
-taken by an npn13G2 whose base sits on Q1's diode, so no bias path runs back from the amplifier's
-output. VREF is taken from one of 64 taps on the Q1 branch's resistor, selected by a 6-bit trim
-code through switches that carry no current.
+by a two-stage amplifier. The amplifier's bias is a copy of the PTAT current, taken by a replica
+of the Q2 branch (six npn13G2 units over a copy of R1) whose bases sit on VB, so no bias path runs
+back from the amplifier's output. Its dominant pole is a capacitor from VG to VDDA, so the output
+device's gate follows the supply above the loop's crossover. VREF is taken from one of 64 taps on
+the Q1 branch's resistor, selected by a 6-bit trim code through switches that carry no current. PD
+powers the macro down to leakage.
 
 With the kit's npn13G2 model, the voltage at which the temperature slope is flat (the magic
 voltage) is 1.043 V, not the 1.2 V of the class name. The production trim brings every part to it.
@@ -27,18 +29,21 @@ characteristics over the corners, error before and after trim, and area.
    ┌──────────────┬──────────────────┐
    │              │                  │
  bg_startup     bg_bias            bg_amp
- pulls VG low   copies Q1's        PMOS pair, cascoded top sources,
- until Mout     current into the   folded cascode, Cc + Rz to VTOP,
- conducts       tail, vpb, vpc     Cs to VDDA
-   │            and vnc            Mout ─────────────────────► VTOP
-   │              ▲ VA               ▲ VA          ▲ VB         │
-   └──── VG ──────┼──────────────────┤             │            │
+ pulls VG low   copies the Q2      PMOS pair, cascoded top sources,
+ until Mout     branch's current   folded cascode, Cs + Rs from VG
+ conducts;      into the tail,     to VDDA
+ pulls VG up    vpb, vpc and vnc;  Mout ─────────────────────► VTOP
+ in PD          vpb up in PD         ▲ VA          ▲ VB         │
+   │              ▲ VB               │             │            │
+   └──── VG ──────┼──────────────────┘             │            │
                   └───────────── bg_core: R2A with 64 taps ─────┤
                                            and Q1 (1 unit)      │
                                            R2B, R1 and Q2 (8 units)
 
- TRIM[5:0] ─► 6 × bg_level_shifter ─► 2 × bg_decoder ─► bg_trim_switches ─► VREF
-  (VDDD)       (VDDD to VDDA)         (3 to 8 each)     (64 fine, 8 coarse gates on the taps)
+ TRIM[5:0], PD ─► 7 × bg_level_shifter ─► 2 × bg_decoder ─► bg_trim_switches ─► VREF
+  (VDDD)           (VDDD to VDDA)         (3 to 8 each)     (64 fine, 8 coarse gates on the taps,
+                   bg_vddd_detect: one                       VREF to VSSA in PD)
+                   VDDD-absent detector
 ```
 
 ## Pins
@@ -49,6 +54,7 @@ characteristics over the corners, error before and after trim, and area.
 | VSSA | ground | 0 V | analog ground and substrate |
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim inputs; may come up after VDDA |
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
+| PD | input | VDDD logic | power-down, active high; reads low while VDDD is absent, so the reference runs |
 | VREF | output | 0.88 to 1.18 V over the code range and corners, 1.043 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
 The figures in this section are from the sign-off run named under Results. VREF has a source

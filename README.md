@@ -232,7 +232,7 @@ latch-up and metal rules judge both, while this project writes no check that sig
 ## Model
 
 `model/anira.va` is a Verilog-A model of the macro for OpenVAF, with the macro's pins (VDDA, VSSA,
-TRIM0 to TRIM5 and VREF, but no VDDD). It solves the core as the design is built. One unit
+TRIM0 to TRIM5 and VREF, but neither VDDD nor PD). It solves the core as the design is built. One unit
 npn13G2's VBE is written against temperature and current, and Q2 is eight such units, a ratio that
 the model states as a constant and never fits. R1 carries VBE1 - VBE2 less the amplifier's offset,
 which is NF VT ln 8 over R1 when the branch currents are equal. R2A and R2B set the ratio of the
@@ -282,6 +282,7 @@ The thresholds and the low-VDDA figures below come from ngspice runs of the tran
 compiled model outside signoff, made while the supply fit was reworked (commits 41507d0 to
 63125bb). Their scripts were not kept, and which core netlist they used was not recorded.
 
+- There is no PD pin yet, so the model always runs, as the macro does with PD low.
 - There is no VDDD pin, so each trim pin is read against a fixed 0.6 V. In the transistors the
   level shifters rest on code 32 while VDDD is absent, and their thresholds follow VDDD. At tt,
   27 C and VDDA 3.3 V, TRIM5 switched at 0.64 V rising and 0.55 V falling with VDDD at 1.08 V, and

@@ -36,7 +36,7 @@ Cause
 Fix
 ---
 
-The Miller capacitor and Rz are gone. Cs (9.1 pF) holds VG to VDDA through Rs (13 kohm), whose
-left-half-plane zero near 1.3 MHz offsets the load's pole. The same command on commit df0308f
-then gave 64.6 to 75.9 deg of margin, 251 to 447 kHz of crossover and 33.5 dB or more of mid-band
+The Miller capacitor and Rz are gone. Cs (8.2 pF) holds VG to VDDA through Rs (13 kohm), whose
+left-half-plane zero near 1.5 MHz offsets the load's pole. The same command on commit b4bd0f4
+then gave 61.1 to 72.2 deg of margin, 271 to 476 kHz of crossover and 33.4 dB or more of mid-band
 PSRR.

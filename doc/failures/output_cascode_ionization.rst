@@ -21,7 +21,8 @@ on an ideal 2.1 V.
 Fix
 ---
 
-M6b is stacked on M6 with its gate on vpb, so each of the two takes about half of the voltage
-across them. The same command then gave 123.4, 124.3 and 109.9 dB at tt, slow and fast. M6 keeps
-148 mV or more above saturation in every case of the note "Amplifier operating point", the least
-at fast and 2.7 V.
+M6b is stacked on M6, so each of the two takes part of the voltage across them. Its gate first
+sat on vpb and now sits on s7 (see "Output cascode out of saturation under mismatch"). The same
+command gave 123.4, 124.3 and 109.9 dB at tt, slow and fast with either gate. On s7, M6 keeps
+400 mV or more above saturation and takes 1.7 V at most (slow at 3.6 V) in the cases of the note
+"Amplifier operating point".

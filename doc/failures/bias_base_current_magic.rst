@@ -22,7 +22,8 @@ which was swept on the copy of Q1, so every part is trimmed to a voltage where i
 Fix
 ---
 
-Open. The calibration is to be swept again (``make magic``) once the bias and the amplifier have
-settled. The model's base-current term belongs on the Q2 branch now, and the model bench's block
-deck still calls the bias block with its old seven ports (ngspice: "Too few parameters for
-subcircuit type bg_bias"), so ``signoff sim signoff/anira.toml model --corner tt`` stops there.
+The typical sweep was run again on the second circuit (``make magic`` on commit 62c5ef8, schematic
+core). It moved the magic voltage from 1.04345 to 1.04148 V and the step from 3.503 to 3.512 mV,
+and the flat code from 32.50 to 31.65. The model's block deck now probes the copy's base current
+on a forced Q2 branch, and the model adds it to the current in R2B, so the model bench runs again
+(``signoff sim signoff/anira.toml model --corner tt`` on commit b25e96d gave 0.062 mV).

@@ -26,4 +26,4 @@ The typical sweep was run again on the second circuit (``make magic`` on commit 
 core). It moved the magic voltage from 1.04345 to 1.04148 V and the step from 3.503 to 3.512 mV,
 and the flat code from 32.50 to 31.65. The model's block deck now probes the copy's base current
 on a forced Q2 branch, and the model adds it to the current in R2B, so the model bench runs again
-(``signoff sim signoff/anira.toml model --corner tt`` on commit b25e96d gave 0.062 mV).
+(``signoff sim signoff/anira.toml model --corner tt`` on the tree of commit 0f34bf0 gave 0.062 mV).

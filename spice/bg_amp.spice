@@ -36,13 +36,14 @@ XM7c d1 vpc s7 vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XM8c vg vpc s8 vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CASCODES
-* 16u wide for a low saturation voltage: at 8u, M5 kept only 57 mV at ff and 125 C
+* 16u wide for a low saturation voltage: at 8u on the first circuit, M5 kept 58 mV at fast in the
+* deck of the note "Amplifier operating point"
 XM5 d1 vnc f1 vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XM6 m6d vnc f2 vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* M6b shares the 2 V between VG and the folding node with M6. Alone, M6 loaded VG with about
-* 1.5 Gohm of impact ionization at ff and 125 C and held the loop gain near 86 dB. Its gate sits
-* on s7, which stays within 0.55 V of VDDA; on vpb, M6 fell out of saturation at ff, 2.7 V in a
-* mismatch sample with 34 % more bias current.
+* M6b shares the 2 V between VG and the folding node with M6, whose impact ionization alone loaded
+* VG with about 1.5 Gohm at fast (note "Loop gain held by impact ionization"). Its gate sits on s7,
+* within 0.55 V of VDDA, because on vpb a high-current sample at fast and 2.7 V left M6 in triode
+* (note "Output cascode out of saturation under mismatch").
 XM6b vg s7 m6d vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * MIRROR

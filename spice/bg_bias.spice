@@ -33,8 +33,8 @@ XMbc vpc vnb vssa vssa sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMp vpc vpc vdda vdda sg13_hv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NMOS CASCODE BIAS
-* weak diode: the folding nodes sit at 0.45 V (ss, -40 C) to 0.75 V (ff, 125 C), where both the
-* mirror and the input pair keep 130 mV or more above saturation
+* weak diode: puts the folding nodes between the mirror's saturation and the input pair's, with
+* 130 mV or more to each in every case of the note "Amplifier operating point"
 XMkf vnc vpb vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMk vnc vnc vssa vssa sg13_hv_nmos w=1u l=44u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

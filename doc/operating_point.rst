@@ -9,7 +9,7 @@ times the finger's. The offset budget in the amplifier's netlist takes its gm fr
 
 Each case is an operating point of the whole reference at code 32, with the drawn core's
 extraction and the other blocks as schematics, run through ``signoff sim`` on the crossings
-configuration by ``python3 scripts/operating_point.py`` on commit 28fd8e6.
+configuration by ``python3 scripts/operating_point.py`` on commit 3f09417.
 
 The least margin is 104 mV (M8c, fast, 3.6 V, 125 C).
 

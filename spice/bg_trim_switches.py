@@ -13,7 +13,7 @@ COARSE_NMOS_W = 4.0  # only eight of them, so wider to halve their share of the 
 PMOS_W = 1.0
 NMOS_L = 0.45  # hv minimum lengths
 PMOS_L = 0.4
-PULL_DOWN_W = 0.5  # VREF's 10 pF in well under a microsecond
+PULL_DOWN_W = 0.5  # narrow, as it only discharges VREF's load
 PULL_DOWN_L = 1.0  # longer than minimum for less leakage on VREF at 125 C
 
 BUS_WIRE = "6f"  # about 60 um per group bus

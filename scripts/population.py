@@ -19,7 +19,7 @@ PARTS = 1000
 WORKERS = 3                   # one corner each
 BATCH = 250
 SEEDS = range(1, 31)          # mismatch readings of the transistors at code 32, per corner, as the offset row
-OFFSET_SIGMA = 0.365e-3       # amplifier offset, sigma of 30 samples on the extracted core
+OFFSET_SIGMA = 0.161e-3       # amplifier offset, sigma of 100 samples at tt on the extracted core
 DRIFT_LIMIT = 40              # ppm/C, the specification's drift row
 EXTRACTED = ROOT / "build" / "extracted" / "bg_core.spice"
 OUT = ROOT / "build" / "population"
@@ -189,8 +189,9 @@ def write_doc(records, commit):
         f"(``scripts/population.py``) on commit {commit}.")
     lines += ["Spread", "------", ""]
     lines += paragraph(
-        "Each part draws Q1's relative area and an amplifier offset. The offset sigma is the 0.365 mV that the "
-        "offset row measured over 30 samples on the extracted core. The area sigma is set so that the model's V0 "
+        "Each part draws Q1's relative area and an amplifier offset. The offset sigma is the 0.161 mV that "
+        "``signoff sim signoff/anira.toml offset --corner tt --samples 100`` measured on the extracted core on commit "
+        "b4bd0f4, the second amplifier beside the first bias copy. The area sigma is set so that the model's V0 "
         f"spread at code 32 equals that of {len(SEEDS)} fixed-seed mismatch readings of the transistors (seeds 1 to "
         f"{len(SEEDS)}, the kit's mismatch sections) at the same corner's process, 27 C and 3.3 V.")
     rows = [(r["name"], f"{r['v0_sigma'] * 1e3:.2f}", f"{r['from_offset'] * 1e3:.2f}", f"{r['area_sigma'] * 100:.2f}")

@@ -254,3 +254,82 @@ runs used was not recorded, and their scripts were not kept.
      - 30 fixed seeds, as for the offset row. V0's sigma came out at 21.1 mV, and every one of
        the 1,000 parts at each corner trimmed.
      - ``make population``; the note "Model population"
+
+Review of the whole landed reference
+------------------------------------
+
+With every locked row met and the core drawn, the landed reference was read and simulated again:
+the loop and the offset over 20 to 100 mismatch samples, the supply rejection against frequency,
+and the plan for the power-down mode. Each case below held for the first circuit, and the fix is
+in the second one. Figures without another source are from the sign-off run named in the README's
+results (commit 99185fe, extracted core, the other blocks as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - After one trim at 27 C an offset leaves about 24 ppm/C of drift per mV. The amplifier's
+       design sigma from the kit's mismatch cards was 0.32 mV (pair 0.25, mirror 0.18, top sources
+       0.08 mV), and 100 samples gave 0.31 to 0.34 mV. Its comments claimed 0.18 mV and weak
+       inversion. The model population reached 39.6 ppm/C at slow in 1,000 parts.
+     - risks the drift row in production
+     - An input pair of 8 x 50u/6u a side (2,400 um2) and a 16u/60u mirror, with the budget
+       worked beside the devices from the kit's mismatch figures and the gm ratios of the tt
+       operating point: pair 0.13, mirror 0.10, top sources 0.05, the rest 0.02 mV, 0.17 mV in
+       all. 100 samples give @OFFSET100@ mV, and the population's worst drift is in the note
+       "Model population".
+     - ``amp_offset_yield`` (100 samples at tt, 0.25 mV); ``amp_offset``; ``make population``
+   * - The tail was copied from Q1's VBE by one npn13G2 and spread 18 % (4.11 +/- 0.73 uA at tt).
+       The crossover followed it down to 186 kHz at slow, code 63.
+     - risks the project's crossover row
+     - A replica of the Q2 branch, six npn13G2 units on VB over a copy of R1, carries 0.91 of the
+       branch current. 30 samples at tt gave 4.39 +/- 0.25 uA in the tail (5.7 %, from a scratch
+       op deck of the whole macro on the bias commit ad6b02c). Eight units, as first planned,
+       cost the crossover at slow (note "Crossover lost with the degenerated bias copy").
+     - ``loop_crossover_mismatch`` and ``phase_margin_mismatch``, 20 samples at slow and fast,
+       codes 0 and 63 (lowest @UGBMM@ kHz and @PMMM@ deg)
+   * - At fast M5 sat 57 mV and M8c 104 mV above saturation, and the DC loop gain was 83.3 dB. Rz
+       (5.2 kohm) was below 1/gm of Mout (17.9 kohm), so its zero was in the right half-plane,
+       against its comment.
+     - minor
+     - 16u wide NMOS cascodes, a second cascode M6b that shares VG's drain voltage with M6 (impact
+       ionization in M6 alone held the gain near 86 dB), and a new vnc diode. The least margin is
+       104 mV (M8c, fast, 3.6 V) over the corners and crossings in the note "Amplifier operating
+       point". The DC loop gain is @DCGAIN@ dB or more. The Miller capacitor and Rz are gone (next
+       case), and the comment with them.
+     - ``loop_dc_gain`` (90 dB), every corner, codes 0 and 63; ``scripts/operating_point.py``
+   * - PSRR into 10 pF fell to 14.7 dB near 460 kHz at every corner, because the Miller capacitor
+       held VG to VTOP and about 17 % of a supply tone reached Mout's gate.
+     - product weakness
+     - The dominant pole is Cs (8.2 pF) from VG to VDDA through Rs (13 kohm), whose zero near
+       1.3 MHz offsets the pole of the 10 pF behind the tap. Returning the Miller current into the
+       folding node, as first planned, lifted the PSRR but left 40 to 50 deg of margin (note
+       "Miller current into the folding node"). The least PSRR from 10 kHz to 5 MHz is
+       @PSRRMID@ dB.
+     - ``psrr_midband`` (30 dB), every corner, codes 0 and 63
+   * - In power-down VG goes to VDDA, so the start-up's sense carries nothing, its kick goes high
+       and its pull-down fights the pull-up on VG.
+     - blocks the power-down mode
+     - The kick is NOR(sense, pd), a static gate that keeps no state, so the start-up pulls VG as
+       soon as PD falls. The VG pull-up sits in bg_startup. Wake is @WAKE@ us at most, after PD of
+       1 us, 100 us and 300 us and with PD held through the VDDA ramp.
+     - ``wake`` and ``pd_current``; the planted fault ``startup_kick_held.patch`` (``wake``)
+   * - Each level shifter's VDDD-absent detector drew about 28 nA with VDDD up, so seven would
+       draw 0.2 uA in power-down against a 10 nA budget.
+     - blocks the power-down current row
+     - One shared detector (``bg_vddd_detect``) whose pull-up is a stack of four PMOS, each in
+       its own well, so it carries leakage with VDDD present (note "Shared VDDD detector that did
+       not return"). In power-down VDDA draws @PDTT@ nA at tt, and @PDFAST@ nA at fast in
+       ``signoff sim signoff/anira.toml powerdown --corner fast --at code=0,63`` on commit
+       62c5ef8.
+     - ``pd_current`` (10 nA at tt); ``vddd_late`` at tt, slow, fast and slow with 3.6 V
+   * - The specification asks for a script of our own that measures LU.b and the wide-line
+       spacing.
+     - considered, not adopted
+     - Sign-off runs the kit's DRC decks on every drawn block, and their latch-up and metal rules
+       judge both. The project writes no check that sign-off makes, and the README says so.
+     - sign-off's drc on the drawn core

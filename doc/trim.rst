@@ -82,8 +82,8 @@ Vmagic, s0 and D are in ``anira/magic.py``, which ``make magic`` writes from the
 sweep covers codes 24 to 40 from -40 to 125 C at 3.3 V. Vmagic is VREF at 27 C on the code, found
 by interpolation, where the fitted slope is zero. s0 is the mean step at 27 C. D comes from three
 readings at codes 24, 32 and 40 with Q1's emitter area at 0.9, 1.0 and 1.1 times its drawn size,
-which is how the kit's mismatch moves it. The present calibration is Vmagic = 1.04345 V,
-s0 = 3.5025 mV and D = 0.4211 V.
+which is how the kit's mismatch moves it. The present calibration, from ``make magic`` on commit
+62c5ef8, is Vmagic = 1.04148 V, s0 = 3.5119 mV and D = 0.4221 V.
 
 The settling time after a write is set by the 10 pF on a tap of about 50 kohm and by the loop.
 The trim-write bench reads VREF within 3 uV of its tap 9.9 us after each write at every corner

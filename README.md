@@ -12,7 +12,7 @@ the Q1 branch's resistor, selected by a 6-bit trim code through switches that ca
 powers the macro down to leakage.
 
 With the kit's npn13G2 model, the voltage at which the temperature slope is flat (the magic
-voltage) is 1.043 V, not the 1.2 V of the class name. The production trim brings every part to it.
+voltage) is 1.041 V, not the 1.2 V of the class name. The production trim brings every part to it.
 
 The whole macro is transistors on the kit's devices (sg13_hv MOS, npn13G2, rppd and cap_cmim, and
 sg13_lv MOS in the trim inputs). The core (bg_core, the npn13G2 array and the ratio resistors) is
@@ -55,7 +55,7 @@ characteristics over the corners, error before and after trim, and area.
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim inputs; may come up after VDDA |
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
 | PD | input | VDDD logic | power-down, active high; reads low while VDDD is absent, so the reference runs |
-| VREF | output | 0.88 to 1.18 V over the code range and corners, 1.043 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
+| VREF | output | 0.88 to 1.18 V over the code range and corners, 1.041 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
 The figures in this section are from the sign-off run named under Results. VREF has a source
 resistance of 34 to 63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0
@@ -63,6 +63,31 @@ at 27 C). After an emptied 10 pF array is put back beside the 10 pF load, VREF
 first drops by about half and then returns within 0.1 % in 20 us at the worst corner and code. The
 limit that the project holds it to is 35 us. A converter that samples VREF more often needs a
 buffer or a reservoir capacitor of its own.
+
+## Power-down
+
+PD high cuts every current path from VDDA. A seventh level shifter takes PD into the VDDA domain.
+Its pd pulls vpb to VDDA, which turns off the bias block's reference, the tail and the
+amplifier's top sources, and turns off the bias copy's clamp. VG is pulled to VDDA, so Mout is
+off, while the start-up's kick is NOR(sense, pd) and stays off, and VREF is pulled to VSSA. The
+seven shifters share one VDDD-absent detector (`bg_vddd_detect`), whose pull-up carries leakage
+while VDDD is present. PD rests low while VDDD is absent, so the reference runs as before.
+
+When PD falls, the kick pulls VG down at once and the reference starts as it does from a supply
+ramp. `benches/powerdown.sp` raises PD for 1 us, 100 us and 300 us after the reference has
+settled, and also holds PD high through the 10 us VDDA ramp and releases it later. Its wake figure
+is the worst of the four. The figures are from the sign-off run named under Results, except the
+fast corner's current, which is from `signoff sim signoff/anira.toml powerdown --corner fast --at
+code=0,63` on commit 62c5ef8.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| VDDA current in power-down | @PDTT@ nA | | @PDFAST@ nA | 10 nA at tt |
+| VREF in power-down, codes 0 and 63 | @PDVTT@ mV | @PDVSLOW@ mV | @PDVFAST@ mV | 10 mV |
+| wake to 0.1 %, codes 0 and 63 | @WAKETT@ us | @WAKESLOW@ us | @WAKEFAST@ us | 100 us |
+
+The current includes the 1 Tohm shunt that the configuration's options put on every node. The Verilog-A
+model has no PD pin yet.
 
 ## Results
 
@@ -113,18 +138,23 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
 project's own. The last is the drawn core's own configuration, which also passed DRC (no
-violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak
-centred on the supply, with 1 ns edges. The same run caught the five planted faults: a start-up
-that never pulls VG (startup_level), an emitter ratio of seven (model_agreement), a reset value of
-0 and a register written on the falling edge (logic_bench), and a tap label on the wrong wire of
-the core's layout (LVS). Nothing stands open in `signoff/pending`.
+violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak centred on the
+supply, with 1 ns edges. The same run caught the six planted faults: a start-up that never pulls
+VG (startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
+written on the falling edge (logic_bench), a start-up kick that VG holds off after power-down
+(wake), and a tap label on the wrong wire of the core's layout (LVS). Nothing stands open in
+`signoff/pending`.
+
+The amplifier's operating point at every corner and crossing, with each device's margin above
+saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 104 mV
+(M8c at fast).
 
 ## Trim
 
 The part is trimmed at 27 C, with VDDA at 3.3 V and 10 pF on VREF, by `anira.trim.trim`. The
 procedure reads VREF at code 32 and predicts a code with a step scaled by that reading. It then
 reads again and corrects by at most one step, and a predicted code past either end is clamped to
-it. The step is 3.50 mV, so the trim reaches 86 mV on either side of the magic voltage, about 4.5
+it. The step is 3.51 mV, so the trim reaches 86 mV on either side of the magic voltage, about 4.5
 sigma of the reset code's spread over mismatch. Its calibration (Vmagic, step and D) is written by
 `make magic` into `anira/magic.py`. The steps, the failure cases and the reach at each corner are
 described in the note "Production trim" under `doc/`.

@@ -280,8 +280,8 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
      - An input pair of 8 x 50u/6u a side (2,400 um2) and a 16u/60u mirror, with the budget
        worked beside the devices from the kit's mismatch figures and the gm ratios of the tt
        operating point: pair 0.13, mirror 0.10, top sources 0.05, the rest 0.02 mV, 0.17 mV in
-       all. 100 samples give @OFFSET100@ mV, and the population's worst drift is in the note
-       "Model population".
+       all. 100 samples give @OFFSET100@ mV. The model population's worst drift in 1,000 parts is
+       17.3, 20.2 and 19.4 ppm/C at tt, slow and fast (note "Model population").
      - ``amp_offset_yield`` (100 samples at tt, 0.25 mV); ``amp_offset``; ``make population``
    * - The tail was copied from Q1's VBE by one npn13G2 and spread 18 % (4.11 +/- 0.73 uA at tt).
        The crossover followed it down to 186 kHz at slow, code 63.
@@ -308,8 +308,10 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
      - The dominant pole is Cs (8.2 pF) from VG to VDDA through Rs (13 kohm), whose zero near
        1.3 MHz offsets the pole of the 10 pF behind the tap. Returning the Miller current into the
        folding node, as first planned, lifted the PSRR but left 40 to 50 deg of margin (note
-       "Miller current into the folding node"). The least PSRR from 10 kHz to 5 MHz is
-       @PSRRMID@ dB.
+       "Miller current into the folding node"). That lifted the least PSRR from 10 kHz to 5 MHz
+       to 33.4 dB beside the first bias copy, but beside the replica copy it is @PSRRMID@ dB at
+       fast, so the row stands open (note "Mid-band supply rejection lost with the replica
+       bias").
      - ``psrr_midband`` (30 dB), every corner, codes 0 and 63
    * - In power-down VG goes to VDDA, so the start-up's sense carries nothing, its kick goes high
        and its pull-down fights the pull-up on VG.

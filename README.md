@@ -142,8 +142,12 @@ violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 10
 supply, with 1 ns edges. The same run caught the six planted faults: a start-up that never pulls
 VG (startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
 written on the falling edge (logic_bench), a start-up kick that VG holds off after power-down
-(wake), and a tap label on the wrong wire of the core's layout (LVS). Nothing stands open in
-`signoff/pending`.
+(wake), and a tap label on the wrong wire of the core's layout (LVS).
+
+One row is not met. The least PSRR from 10 kHz to 5 MHz (the project's psrr_midband) is 27.6 dB
+at fast against 30 dB. It reached 33.4 dB with the first bias copy and fell when the bias moved to
+the replica of the Q2 branch, and it stands in `signoff/pending` with its three attempts (note
+"Mid-band supply rejection lost with the replica bias" under `doc/failures/`).
 
 The amplifier's operating point at every corner and crossing, with each device's margin above
 saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 104 mV

@@ -280,7 +280,7 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
      - An input pair of 8 x 50u/6u a side (2,400 um2) and a 16u/60u mirror, with the budget
        worked beside the devices from the kit's mismatch figures and the gm ratios of the tt
        operating point: pair 0.13, mirror 0.10, top sources 0.05, the rest 0.02 mV, 0.17 mV in
-       all. 100 samples give @OFFSET100@ mV. The model population's worst drift in 1,000 parts is
+       all. 100 samples give 0.159 mV. The model population's worst drift in 1,000 parts is
        17.3, 20.2 and 19.4 ppm/C at tt, slow and fast (note "Model population").
      - ``amp_offset_yield`` (100 samples at tt, 0.25 mV); ``amp_offset``; ``make population``
    * - The tail was copied from Q1's VBE by one npn13G2 and spread 18 % (4.11 +/- 0.73 uA at tt).
@@ -291,7 +291,7 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
        op deck of the whole macro on the bias commit ad6b02c). Eight units, as first planned,
        cost the crossover at slow (note "Crossover lost with the degenerated bias copy").
      - ``loop_crossover_mismatch`` and ``phase_margin_mismatch``, 20 samples at slow and fast,
-       codes 0 and 63 (lowest @UGBMM@ kHz and @PMMM@ deg)
+       codes 0 and 63 (lowest 280 kHz and 64.3 deg)
    * - At fast M5 sat 57 mV and M8c 104 mV above saturation, and the DC loop gain was 83.3 dB. Rz
        (5.2 kohm) was below 1/gm of Mout (17.9 kohm), so its zero was in the right half-plane,
        against its comment.
@@ -299,7 +299,7 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
      - 16u wide NMOS cascodes, a second cascode M6b that shares VG's drain voltage with M6 (impact
        ionization in M6 alone held the gain near 86 dB), and a new vnc diode. The least margin is
        104 mV (M8c, fast, 3.6 V) over the corners and crossings in the note "Amplifier operating
-       point". The DC loop gain is @DCGAIN@ dB or more. The Miller capacitor and Rz are gone (next
+       point". The DC loop gain is 110 dB or more. The Miller capacitor and Rz are gone (next
        case), and the comment with them.
      - ``loop_dc_gain`` (90 dB), every corner, codes 0 and 63; ``scripts/operating_point.py``
    * - PSRR into 10 pF fell to 14.7 dB near 460 kHz at every corner, because the Miller capacitor
@@ -309,7 +309,7 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
        1.3 MHz offsets the pole of the 10 pF behind the tap. Returning the Miller current into the
        folding node, as first planned, lifted the PSRR but left 40 to 50 deg of margin (note
        "Miller current into the folding node"). That lifted the least PSRR from 10 kHz to 5 MHz
-       to 33.4 dB beside the first bias copy, but beside the replica copy it is @PSRRMID@ dB at
+       to 33.4 dB beside the first bias copy, but beside the replica copy it is 27.6 dB at
        fast, so the row stands open (note "Mid-band supply rejection lost with the replica
        bias").
      - ``psrr_midband`` (30 dB), every corner, codes 0 and 63
@@ -317,7 +317,7 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
        and its pull-down fights the pull-up on VG.
      - blocks the power-down mode
      - The kick is NOR(sense, pd), a static gate that keeps no state, so the start-up pulls VG as
-       soon as PD falls. The VG pull-up sits in bg_startup. Wake is @WAKE@ us at most, after PD of
+       soon as PD falls. The VG pull-up sits in bg_startup. Wake is 34.2 us at most, after PD of
        1 us, 100 us and 300 us and with PD held through the VDDA ramp.
      - ``wake`` and ``pd_current``; the planted fault ``startup_kick_held.patch`` (``wake``)
    * - Each level shifter's VDDD-absent detector drew about 28 nA with VDDD up, so seven would
@@ -325,7 +325,7 @@ results (commit 99185fe, extracted core, the other blocks as schematics).
      - blocks the power-down current row
      - One shared detector (``bg_vddd_detect``) whose pull-up is a stack of four PMOS, each in
        its own well, so it carries leakage with VDDD present (note "Shared VDDD detector that did
-       not return"). In power-down VDDA draws @PDTT@ nA at tt, and @PDFAST@ nA at fast in
+       not return"). In power-down VDDA draws 3.73 nA at tt, and 28.2 to 28.9 nA at fast in
        ``signoff sim signoff/anira.toml powerdown --corner fast --at code=0,63`` on commit
        62c5ef8.
      - ``pd_current`` (10 nA at tt); ``vddd_late`` at tt, slow, fast and slow with 3.6 V

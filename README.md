@@ -82,9 +82,9 @@ code=0,63` on commit 62c5ef8.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| VDDA current in power-down | @PDTT@ nA | | @PDFAST@ nA | 10 nA at tt |
-| VREF in power-down, codes 0 and 63 | @PDVTT@ mV | @PDVSLOW@ mV | @PDVFAST@ mV | 10 mV |
-| wake to 0.1 %, codes 0 and 63 | @WAKETT@ us | @WAKESLOW@ us | @WAKEFAST@ us | 100 us |
+| VDDA current in power-down | 3.73 nA | | 28.2 to 28.9 nA | 10 nA at tt |
+| VREF in power-down, codes 0 and 63 | 0.021 mV | 0.013 mV | 0.038 mV | 10 mV |
+| wake to 0.1 %, codes 0 and 63 | 28.3 us | 34.2 us | 27.0 us | 100 us |
 
 The current includes the 1 Tohm shunt that the configuration's options put on every node. The Verilog-A
 model has no PD pin yet.

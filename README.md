@@ -76,9 +76,9 @@ while VDDD is present. PD rests low while VDDD is absent, so the reference runs 
 When PD falls, the kick pulls VG down at once and the reference starts as it does from a supply
 ramp. `benches/powerdown.sp` raises PD for 1 us, 100 us and 300 us after the reference has
 settled, and also holds PD high through the 10 us VDDA ramp and releases it later. Its wake figure
-is the worst of the four. The figures are from the sign-off run named under Results, except the
-fast corner's current, which is from `signoff sim signoff/anira.toml powerdown --corner fast --at
-code=0,63` on commit 62c5ef8.
+is the worst of the four. The figures are from the spec check of `signoff run
+signoff/anira.toml` in a clean clone of commit 99185fe, except the fast corner's current, which is
+from `signoff sim signoff/anira.toml powerdown --corner fast --at code=0,63` on commit 62c5ef8.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -139,13 +139,20 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
 project's own. The last is the drawn core's own configuration, which also passed DRC (no
 violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak centred on the
-supply, with 1 ns edges. The same run caught the six planted faults: a start-up that never pulls
-VG (startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
-written on the falling edge (logic_bench), a start-up kick that VG holds off after power-down
-(wake), and a tap label on the wrong wire of the core's layout (LVS).
+supply, with 1 ns edges. The same run caught the five planted faults of the first circuit: a
+start-up that never pulls VG (startup_level), an emitter ratio of seven (model_agreement), a reset
+value of 0 and a register written on the falling edge (logic_bench), and a tap label on the wrong
+wire of the core's layout (LVS).
+
+This table is the first circuit's. It has not been regenerated on the second circuit (the new
+amplifier, the replica bias copy and power-down). Their figures in this README and in the note
+"Design review" are from the spec check of `signoff run signoff/anira.toml` in a clean clone of
+commit 99185fe, which met 37 of its 38 rows. A sixth fault, a start-up kick that VG holds off after
+power-down, aims at the wake row. Its check in that run had not ended when these notes were
+written.
 
 One row is not met. The least PSRR from 10 kHz to 5 MHz (the project's psrr_midband) is 27.6 dB
-at fast against 30 dB. It reached 33.4 dB with the first bias copy and fell when the bias moved to
+at fast against 30 dB in that run. It reached 33.4 dB with the first bias copy and fell when the bias moved to
 the replica of the Q2 branch, and it stands in `signoff/pending` with its three attempts (note
 "Mid-band supply rejection lost with the replica bias" under `doc/failures/`).
 

@@ -261,8 +261,9 @@ Review of the whole landed reference
 With every locked row met and the core drawn, the landed reference was read and simulated again:
 the loop and the offset over 20 to 100 mismatch samples, the supply rejection against frequency,
 and the plan for the power-down mode. Each case below held for the first circuit, and the fix is
-in the second one. Figures without another source are from the sign-off run named in the README's
-results (commit 99185fe, extracted core, the other blocks as schematics).
+in the second one. Figures without another source are from the spec check of ``signoff run
+signoff/anira.toml`` in a clean clone of commit 99185fe (extracted core, the other blocks as
+schematics).
 
 .. list-table::
    :header-rows: 1

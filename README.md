@@ -57,7 +57,8 @@ characteristics over the corners, error before and after trim, and area.
 | PD | input | VDDD logic | power-down, active high; reads low while VDDD is absent, so the reference runs |
 | VREF | output | 0.88 to 1.18 V over the code range and corners, 1.041 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
-The figures in this section are from the sign-off run named under Results. VREF has a source
+The trimmed value is the magic voltage of `make magic` on commit 62c5ef8. The other figures in
+this section are from the first circuit's sign-off run named under Results. VREF has a source
 resistance of 34 to 63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0
 at 27 C). After an emptied 10 pF array is put back beside the 10 pF load, VREF
 first drops by about half and then returns within 0.1 % in 20 us at the worst corner and code. The

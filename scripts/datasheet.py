@@ -58,6 +58,8 @@ LINES = [
     Line("Wake from power-down to 0.1 %", "PD of 1 us, 100 us and 300 us, and PD held through the VDDA ramp, "
          "codes 0 and 63", "us", ("row", "wake")),
     Line("Least PSRR, 10 kHz to 5 MHz", "codes 0 and 63", "dB", ("row", "psrr_midband"), worst="low"),
+    Line("Least PSRR, 10 kHz to 5 MHz, fast process at low VDDA", "ff, bcs passives, 125 C, 2.7 V, codes 0 and 63",
+         "dB", ("row", "psrr_midband_crossing"), worst="low"),
     Line("Output noise, 10 Hz to 100 kHz", "estimated from .noise, code 32", "uV rms", ("row", "noise")),
     Line("Source resistance of VREF", "at DC, codes 0, 32 and 63, typical at 32", "kohm",
          ("log", "recovery", "zout_kohm"), code=32),
@@ -73,6 +75,9 @@ LINES = [
     Line("Loop phase margin", "10 pF on VREF, codes 0 and 63", "deg", ("row", "phase_margin"), worst="low"),
     Line("Loop crossover", "10 pF on VREF, codes 0 and 63", "kHz", ("row", "loop_crossover"), worst="low", digits=0),
     Line("Loop gain at 10 mHz", "10 pF on VREF, codes 0 and 63", "dB", ("row", "loop_dc_gain"), worst="low", digits=0),
+    Line("Loop gain margin", "10 pF on VREF, codes 0 and 63", "dB", ("row", "loop_gain_margin"), worst="low"),
+    Line("Phase margin change with vpb held to VDDA", "10 pF on VREF, codes 0 and 63", "deg",
+         ("row", "loop_bias_independence")),
     Line("Amplifier input offset, sigma", "tt, 30 samples", "mV", ("row", "amp_offset"), digits=3),
     Line("Amplifier input offset, sigma", "tt, 100 samples", "mV", ("row", "amp_offset_yield"), digits=3),
     Line("Largest npn13G2 collector-emitter voltage", "three start-up runs, codes 0 and 63", "V",
@@ -183,7 +188,7 @@ def pin_table(run, table):
             ["VSSA", "ground", "0 V", "analog ground and substrate"],
             ["VDDD", "supply", "1.08 to 1.32 V", "supply of the trim inputs, which may come up after VDDA"],
             ["TRIM[5:0]", "input", "VDDD logic", "static trim code, read as code 32 while VDDD is absent"],
-            ["PD", "input", "VDDD logic", f"power-down, active high, read as low while VDDD is absent. "
+            ["PD", "input", "VDDD logic", f"power-down, active high, read as high while VDDD is absent. "
              f"{pd_current:.1f} nA from VDDA at tt in power-down, back within 0.1 % at most {wake:.1f} us after PD falls"],
             ["VREF", "output", f"{low:.2f} to {high:.2f} V over the codes, the magic voltage trimmed",
              f"unbuffered tap for 10 pF and no DC load. Source resistance {least:.0f} to {most:.0f} kohm "

@@ -30,9 +30,10 @@ Xls2 VDDA VSSA VDDD TRIM2 absent VSSA t2 t2b bg_level_shifter
 Xls3 VDDA VSSA VDDD TRIM3 absent VSSA t3 t3b bg_level_shifter
 Xls4 VDDA VSSA VDDD TRIM4 absent VSSA t4 t4b bg_level_shifter
 Xls5 VDDA VSSA VDDD TRIM5 absent VDDA t5 t5b bg_level_shifter
-* PD rests low, so the reference runs while VDDD is absent. Its VDDA copy is pd_a, as the
-* netlist does not tell PD from pd.
-Xls6 VDDA VSSA VDDD PD absent VSSA pd_a pdb_a bg_level_shifter
+* PD rests high, so the macro stays powered down until VDDD is up and PD is driven low. The
+* converter that VREF serves runs on VDDD. Its VDDA copy is pd_a, as the netlist does not tell PD
+* from pd.
+Xls6 VDDA VSSA VDDD PD absent VDDA pd_a pdb_a bg_level_shifter
 
 * DECODERS
 Xfine VDDA VSSA t0 t0b t1 t1b t2 t2b

@@ -1,20 +1,27 @@
 Anira power-down and wake
 .include ../spice/anira.spice
 .param code=32
+.include nodeset.spice
 
 * SUPPLIES
-Vsupply supply 0 pwl(0 0 10u {vdd})
+* full = 1 starts from the operating point at full VDDA, full = 0 ramps VDDA from 0 V in 10 us
+.param full=1
+Vsupply supply 0 pwl(0 {vdd*full} 10u {vdd})
 Rsupply supply VDDA 10
-Vdigital VDDD 0 {vddd}
+
+* VDDD steps from vddd_start to vddd_end in 1 us at vddd_edge
+.param vddd_start=1 vddd_end=1 vddd_edge=1m
+Vdigital VDDD 0 pwl(0 {vddd*vddd_start} {vddd_edge} {vddd*vddd_start} {vddd_edge+1u} {vddd*vddd_end})
 
 * TRIM DRIVERS
+* The register sits on VDDD, so the pins follow it.
 .func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
-Vtrim0 drive0 0 {vddd*bit(0)}
-Vtrim1 drive1 0 {vddd*bit(1)}
-Vtrim2 drive2 0 {vddd*bit(2)}
-Vtrim3 drive3 0 {vddd*bit(3)}
-Vtrim4 drive4 0 {vddd*bit(4)}
-Vtrim5 drive5 0 {vddd*bit(5)}
+Etrim0 drive0 0 VDDD 0 {bit(0)}
+Etrim1 drive1 0 VDDD 0 {bit(1)}
+Etrim2 drive2 0 VDDD 0 {bit(2)}
+Etrim3 drive3 0 VDDD 0 {bit(3)}
+Etrim4 drive4 0 VDDD 0 {bit(4)}
+Etrim5 drive5 0 VDDD 0 {bit(5)}
 Rtrim0 drive0 TRIM0 1k
 Rtrim1 drive1 TRIM1 1k
 Rtrim2 drive2 TRIM2 1k
@@ -23,13 +30,10 @@ Rtrim4 drive4 TRIM4 1k
 Rtrim5 drive5 TRIM5 1k
 
 * PD DRIVER
-* held = 0: pulses of 1 us at 100 us and 100 us at 250 us, then power-down from 500 to 800 us
-* held = 1: PD high from the first instant, through the VDDA ramp, until 100 us
-.param held=0
-Vpulses drive_pd pd_held pwl(0 0 100u 0 100.001u {vddd*(1-held)} 101u {vddd*(1-held)} 101.001u 0
-+ 250u 0 250.001u {vddd*(1-held)} 350u {vddd*(1-held)} 350.001u 0
-+ 500u 0 500.001u {vddd*(1-held)} 800u {vddd*(1-held)} 800.001u 0)
-Vheld pd_held 0 pwl(0 {vddd*held} 100u {vddd*held} 100.001u 0)
+* PD starts at pd_start, goes to pd_level at pd_rise and falls at pd_fall
+.param pd_start=0 pd_level=1 pd_rise=2u pd_fall=3u
+Vpd drive_pd 0 pwl(0 {vddd*pd_start} {pd_rise} {vddd*pd_start} {pd_rise+1n} {vddd*pd_level}
++ {pd_fall} {vddd*pd_level} {pd_fall+1n} 0)
 Rpd drive_pd PD 1k
 
 * DEVICE
@@ -39,73 +43,126 @@ Cload VREF 0 10p
 .control
 save v(VREF) i(Vsupply)
 
-* PULSES AND LONG POWER-DOWN
-* from 0 V, as the supplies come up; no operating point
-* a 20 ns step ceiling: with larger steps Q1 stops the run in the ramp at slow
-tran 0.1u 950u 0 20n uic
-meas tran vref_before avg v(VREF) from=90u to=100u
+* 1 US PULSE
+* Every run from the operating point is checked to start settled, so that a failed operating point
+* cannot pass for the running reference.
+tran 0.5u 123u 0 0.5u
+meas tran vref_start find v(VREF) at=0
+meas tran vref_before find v(VREF) at=2u
+let drift = abs(vref_before - vref_start) / vref_before
 let deviation = abs(v(VREF) - vref_before) / vref_before
+meas tran last1 when deviation=1e-3 cross=last from=3u to=123u
+meas tran end1 find deviation at=123u
+let wake1 = (last1 - 3u) * 1e6
+set reference = "$&vref_before" drift1 = "$&drift" wake1 = "$&wake1" end1 = "$&end1"
 
-* Each wake is the last exit from 0.1 % before the next PD edge, and VREF must be inside at that
-* point, or the crossing means nothing.
-meas tran last_short when deviation=1e-3 cross=last from=101u to=245u
-meas tran end_short find deviation at=245u
-meas tran last_mid when deviation=1e-3 cross=last from=350u to=495u
-meas tran end_mid find deviation at=495u
-meas tran last_long when deviation=1e-3 cross=last from=800u to=950u
-meas tran end_long find deviation at=950u
-let wake_short = (last_short - 101u) * 1e6
-let wake_mid = (last_mid - 350u) * 1e6
-let wake_long = (last_long - 800u) * 1e6
+* 100 US PULSE
+alterparam pd_fall=102u
+reset
+tran 0.5u 222u 0 0.5u
+meas tran vref_start find v(VREF) at=0
+meas tran vref_before find v(VREF) at=2u
+let drift = abs(vref_before - vref_start) / vref_before
+let deviation = abs(v(VREF) - vref_before) / vref_before
+meas tran last2 when deviation=1e-3 cross=last from=102u to=222u
+meas tran end2 find deviation at=222u
+let wake2 = (last2 - 102u) * 1e6
+set drift2 = "$&drift" wake2 = "$&wake2" end2 = "$&end2"
 
-* The current is read over the last 100 us of the long power-down, and only if it is no larger than
-* over the 100 us before, so a current still rising is never taken. A current still falling is read
-* high. The figure includes the rshunt that the sign-off puts on every node, which at leakage level
-* is a large share of it.
-meas tran idd_early avg i(Vsupply) from=600u to=700u
-meas tran idd_late avg i(Vsupply) from=700u to=800u
+* LONG POWER-DOWN
+* The current is read over the last 100 us of 300 us in power-down, against the 100 us before.
+alterparam pd_fall=302u
+reset
+tran 0.5u 422u 0 0.5u
+meas tran vref_start find v(VREF) at=0
+meas tran vref_before find v(VREF) at=2u
+let drift = abs(vref_before - vref_start) / vref_before
+meas tran idd_early avg i(Vsupply) from=102u to=202u
+meas tran idd_late avg i(Vsupply) from=202u to=302u
 let vref_distance = abs(v(VREF))
-meas tran vref_down max vref_distance from=600u to=800u
-let idd_na = -idd_late * 1e9
-let idd_rise = (idd_early - idd_late) / abs(idd_late)
-set reference = "$&vref_before" idd = "$&idd_na" rise = "$&idd_rise" vref_pd = "$&vref_down"
-set wake1 = "$&wake_short" wake2 = "$&wake_mid" wake3 = "$&wake_long"
-set end1 = "$&end_short" end2 = "$&end_mid" end3 = "$&end_long"
+meas tran vref_down max vref_distance from=102u to=302u
+let deviation = abs(v(VREF) - vref_before) / vref_before
+meas tran last3 when deviation=1e-3 cross=last from=302u to=422u
+meas tran end3 find deviation at=422u
+let wake3 = (last3 - 302u) * 1e6
+set drift3 = "$&drift" wake3 = "$&wake3" end3 = "$&end3"
+set early3 = "$&idd_early" late3 = "$&idd_late" vref3 = "$&vref_down"
 
 * PD HIGH THROUGH THE RAMP
-* This run is held to the value before the first pulse, as it never ran before power-down.
-alterparam held=1
+* This run and the next never ran before, so they are held to the value before the first pulse.
+alterparam full=0
+alterparam pd_start=1
+alterparam pd_rise=1u
+alterparam pd_fall=60u
 reset
-tran 0.1u 250u 0 20n uic
+tran 0.5u 180u 0 0.5u
 let deviation = abs(v(VREF) - $reference) / $reference
-meas tran last_ramp when deviation=1e-3 cross=last from=100u to=250u
-meas tran end_ramp find deviation at=250u
-let wake_ramp = (last_ramp - 100u) * 1e6
-set wake4 = "$&wake_ramp" end4 = "$&end_ramp"
+meas tran last4 when deviation=1e-3 cross=last from=60u to=180u
+meas tran end4 find deviation at=180u
+let wake4 = (last4 - 60u) * 1e6
+set wake4 = "$&wake4" end4 = "$&end4"
+
+* VDDD ABSENT THROUGH THE RAMP
+* PD rests high, so the current and VREF count as power-down figures. VDDD then arrives with PD low.
+alterparam pd_start=0
+alterparam pd_level=0
+alterparam pd_rise=1m
+alterparam pd_fall=2m
+alterparam vddd_start=0
+alterparam vddd_edge=300u
+reset
+tran 0.5u 420u 0 0.5u
+meas tran idd_early avg i(Vsupply) from=100u to=200u
+meas tran idd_late avg i(Vsupply) from=200u to=300u
+let vref_distance = abs(v(VREF))
+meas tran vref_down max vref_distance from=100u to=300u
+let deviation = abs(v(VREF) - $reference) / $reference
+meas tran last5 when deviation=1e-3 cross=last from=300u to=420u
+meas tran end5 find deviation at=420u
+let wake5 = (last5 - 300u) * 1e6
+set wake5 = "$&wake5" end5 = "$&end5"
+set early5 = "$&idd_early" late5 = "$&idd_late" vref5 = "$&vref_down"
 
 * FIGURES
 * each tran opens a new plot, so the measures travel as variables
-compose ends values $end1 $end2 $end3 $end4
-compose wakes values $wake1 $wake2 $wake3 $wake4
 let wake_1us_us = $wake1
 let wake_100us_us = $wake2
 let wake_long_us = $wake3
 let wake_ramp_us = $wake4
-print wake_1us_us wake_100us_us wake_long_us wake_ramp_us
-let pd_vref_mv = $vref_pd * 1000
+let wake_vddd_us = $wake5
+print wake_1us_us wake_100us_us wake_long_us wake_ramp_us wake_vddd_us
+let idd_pd_na = -$late3 * 1e9
+let idd_absent_na = -$late5 * 1e9
+let vref_pd_mv = $vref3 * 1000
+let vref_absent_mv = $vref5 * 1000
+print idd_pd_na idd_absent_na vref_pd_mv vref_absent_mv
+compose vrefs values $vref3 $vref5
+let pd_vref_mv = vecmax(vrefs) * 1000
 print pd_vref_mv
-let idd_rise = $rise
-if idd_rise <= 0
-  let pd_idd_na = $idd
+
+* A current that rose by more than 1 % between its two windows is never taken. One still falling is
+* read high, as the long power-down's is by about 9 % a window at tt.
+let earlies = vector(2)
+let earlies[0] = $early3
+let earlies[1] = $early5
+let lates = vector(2)
+let lates[0] = $late3
+let lates[1] = $late5
+let rises = (earlies - lates) / abs(lates)
+compose drifts values $drift1 $drift2 $drift3
+if vecmax(rises) <= 0.01
+  let pd_idd_na = -vecmin(lates) * 1e9
   print pd_idd_na
 else
-  echo power-down current still rising, by $rise of its value
+  echo power-down current still rising
 end
-if vecmax(ends) < 1e-3
+compose ends values $end1 $end2 $end3 $end4 $end5
+compose wakes values $wake1 $wake2 $wake3 $wake4 $wake5
+if vecmax(ends) < 1e-3 and vecmax(drifts) < 1e-5 and $reference > 0.8
   let wake_us = vecmax(wakes)
   print wake_us
 else
-  echo VREF is not back within 0.1 % at the end of a wake window
+  echo VREF did not start settled or is not back within 0.1 % at the end of a wake window
 end
 .endc
 .end

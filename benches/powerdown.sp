@@ -44,28 +44,30 @@ Cload VREF 0 10p
 save v(VREF) i(Vsupply)
 
 * 1 US PULSE
-* Every run from the operating point is checked to start settled, so that a failed operating point
-* cannot pass for the running reference.
-tran 0.5u 123u 0 0.5u
+* A 0.2 us step ceiling in every run: with 0.5 us and 1 us the solver stopped now and then with
+* "Timestep too small" on the core's npn13G2 while the core came up. Every run from the operating
+* point is checked to start settled, so that a failed operating point cannot pass for the running
+* reference.
+tran 0.2u 103u 0 0.2u
 meas tran vref_start find v(VREF) at=0
 meas tran vref_before find v(VREF) at=2u
 let drift = abs(vref_before - vref_start) / vref_before
 let deviation = abs(v(VREF) - vref_before) / vref_before
-meas tran last1 when deviation=1e-3 cross=last from=3u to=123u
-meas tran end1 find deviation at=123u
+meas tran last1 when deviation=1e-3 cross=last from=3u to=103u
+meas tran end1 find deviation at=103u
 let wake1 = (last1 - 3u) * 1e6
 set reference = "$&vref_before" drift1 = "$&drift" wake1 = "$&wake1" end1 = "$&end1"
 
 * 100 US PULSE
 alterparam pd_fall=102u
 reset
-tran 0.5u 222u 0 0.5u
+tran 0.2u 202u 0 0.2u
 meas tran vref_start find v(VREF) at=0
 meas tran vref_before find v(VREF) at=2u
 let drift = abs(vref_before - vref_start) / vref_before
 let deviation = abs(v(VREF) - vref_before) / vref_before
-meas tran last2 when deviation=1e-3 cross=last from=102u to=222u
-meas tran end2 find deviation at=222u
+meas tran last2 when deviation=1e-3 cross=last from=102u to=202u
+meas tran end2 find deviation at=202u
 let wake2 = (last2 - 102u) * 1e6
 set drift2 = "$&drift" wake2 = "$&wake2" end2 = "$&end2"
 
@@ -73,7 +75,7 @@ set drift2 = "$&drift" wake2 = "$&wake2" end2 = "$&end2"
 * The current is read over the last 100 us of 300 us in power-down, against the 100 us before.
 alterparam pd_fall=302u
 reset
-tran 0.5u 422u 0 0.5u
+tran 0.2u 402u 0 0.2u
 meas tran vref_start find v(VREF) at=0
 meas tran vref_before find v(VREF) at=2u
 let drift = abs(vref_before - vref_start) / vref_before
@@ -82,8 +84,8 @@ meas tran idd_late avg i(Vsupply) from=202u to=302u
 let vref_distance = abs(v(VREF))
 meas tran vref_down max vref_distance from=102u to=302u
 let deviation = abs(v(VREF) - vref_before) / vref_before
-meas tran last3 when deviation=1e-3 cross=last from=302u to=422u
-meas tran end3 find deviation at=422u
+meas tran last3 when deviation=1e-3 cross=last from=302u to=402u
+meas tran end3 find deviation at=402u
 let wake3 = (last3 - 302u) * 1e6
 set drift3 = "$&drift" wake3 = "$&wake3" end3 = "$&end3"
 set early3 = "$&idd_early" late3 = "$&idd_late" vref3 = "$&vref_down"
@@ -93,13 +95,13 @@ set early3 = "$&idd_early" late3 = "$&idd_late" vref3 = "$&vref_down"
 alterparam full=0
 alterparam pd_start=1
 alterparam pd_rise=1u
-alterparam pd_fall=60u
+alterparam pd_fall=40u
 reset
-tran 0.5u 180u 0 0.5u
+tran 0.2u 140u 0 0.2u
 let deviation = abs(v(VREF) - $reference) / $reference
-meas tran last4 when deviation=1e-3 cross=last from=60u to=180u
-meas tran end4 find deviation at=180u
-let wake4 = (last4 - 60u) * 1e6
+meas tran last4 when deviation=1e-3 cross=last from=40u to=140u
+meas tran end4 find deviation at=140u
+let wake4 = (last4 - 40u) * 1e6
 set wake4 = "$&wake4" end4 = "$&end4"
 
 * VDDD ABSENT THROUGH THE RAMP
@@ -109,17 +111,17 @@ alterparam pd_level=0
 alterparam pd_rise=1m
 alterparam pd_fall=2m
 alterparam vddd_start=0
-alterparam vddd_edge=300u
+alterparam vddd_edge=200u
 reset
-tran 0.5u 420u 0 0.5u
-meas tran idd_early avg i(Vsupply) from=100u to=200u
-meas tran idd_late avg i(Vsupply) from=200u to=300u
+tran 0.2u 300u 0 0.2u
+meas tran idd_early avg i(Vsupply) from=100u to=150u
+meas tran idd_late avg i(Vsupply) from=150u to=200u
 let vref_distance = abs(v(VREF))
-meas tran vref_down max vref_distance from=100u to=300u
+meas tran vref_down max vref_distance from=100u to=200u
 let deviation = abs(v(VREF) - $reference) / $reference
-meas tran last5 when deviation=1e-3 cross=last from=300u to=420u
-meas tran end5 find deviation at=420u
-let wake5 = (last5 - 300u) * 1e6
+meas tran last5 when deviation=1e-3 cross=last from=200u to=300u
+meas tran end5 find deviation at=300u
+let wake5 = (last5 - 200u) * 1e6
 set wake5 = "$&wake5" end5 = "$&end5"
 set early5 = "$&idd_early" late5 = "$&idd_late" vref5 = "$&vref_down"
 

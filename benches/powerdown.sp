@@ -111,17 +111,17 @@ alterparam pd_level=0
 alterparam pd_rise=1m
 alterparam pd_fall=2m
 alterparam vddd_start=0
-alterparam vddd_edge=200u
+alterparam vddd_edge=150u
 reset
-tran 0.2u 300u 0 0.2u
-meas tran idd_early avg i(Vsupply) from=100u to=150u
-meas tran idd_late avg i(Vsupply) from=150u to=200u
+tran 0.2u 250u 0 0.2u
+meas tran idd_early avg i(Vsupply) from=50u to=100u
+meas tran idd_late avg i(Vsupply) from=100u to=150u
 let vref_distance = abs(v(VREF))
-meas tran vref_down max vref_distance from=100u to=200u
+meas tran vref_down max vref_distance from=50u to=150u
 let deviation = abs(v(VREF) - $reference) / $reference
-meas tran last5 when deviation=1e-3 cross=last from=200u to=300u
-meas tran end5 find deviation at=300u
-let wake5 = (last5 - 200u) * 1e6
+meas tran last5 when deviation=1e-3 cross=last from=150u to=250u
+meas tran end5 find deviation at=250u
+let wake5 = (last5 - 150u) * 1e6
 set wake5 = "$&wake5" end5 = "$&end5"
 set early5 = "$&idd_early" late5 = "$&idd_late" vref5 = "$&vref_down"
 

@@ -104,36 +104,59 @@ VDDD late
 ~~~~~~~~~
 
 VDDA ramps in 10 us while VDDD and the trim pins stay at 0 V, and VDDD comes up at 150 us with
-code 0 or 63 on the pins. The deck prints how far VREF is from tap 32 at 145 us and from the
-written code's tap at 245 us, and the supply current from 100 to 145 us.
+code 0 or 63 on the pins. PD rests high while VDDD is absent, so the deck prints the largest VREF
+and the average supply current from 100 to 145 us, and how far VREF is from the written code's tap
+at 245 us. It then finds where the macro powers down when VDDD goes away, as described in the note
+"Power-down": the VDDD level of a slow fall, from a DC sweep downward, and the time after a drop of
+VDDD to 0 V in 1 us. The figures are from ``CROSSINGS_JOBS=3 python3 scripts/crossings.py
+vddd_late`` on commit 7c82c71.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - VREF less tap 32, VDDD absent
+     - VREF, VDDD absent
      - Supply current, VDDD absent
      - VREF less the code's tap, VDDD present
+     - VDDD at power-down, slow fall
+     - Power-down after a 1 us drop
    * - tt
+     - 0.21 uV
+     - 3.35 nA
      - 0.003 uV
-     - 21.8 uA
-     - 0.003 uV
+     - 0.458 V
+     - 1.58 us
    * - slow
      - 0.003 uV
-     - 15.4 uA
+     - 2.66 nA
      - 0.004 uV
+     - 0.355 V
+     - 109 us
    * - fast
+     - 40.4 uV
+     - 21.9 nA
      - 0.23 uV
-     - 31.4 uA
-     - 0.24 uV
+     - 0.342 V
+     - 1.08 us
    * - slow, VDDA 3.6 V
+     - 0.014 uV
+     - 3.59 nA
      - 0.002 uV
-     - 16.4 uA
-     - 0.002 uV
+     - 0.567 V
+     - 1.76 us
 
-The shifters hold code 32 while VDDD is absent, and the supply current at tt is that of the running
-part (22.0 uA in the idd bench), so the decoders draw no crowbar current. These figures are from the
-same rerun on commit dc2a604.
+VREF sits at VSSA and the supply current is the power-down current while VDDD is absent (3.35 nA
+at tt, against 3.73 nA after 300 us of PD in the power-down bench). Once VDDD is up with PD low,
+VREF ends on the written code's tap.
+
+Only tt at code 0 and fast at both codes finished without an error. Elsewhere ngspice stopped with
+"Timestep too small", and the figures in the table are read from the logs up to that point:
+
+- The DC sweep stopped where the detector flips at tt, code 63 (0.455 V) and at slow, both codes
+  (0.355 V). The sweep at tt, code 0 passed the same point and found 0.458 V.
+- The drop stopped at its flip at slow, code 63 (about 109 us after the drop, as at code 0) and at
+  slow with 3.6 V, code 63 (1.73 us, as at code 0). This is the stall of the note "Solver stall in
+  the short power-down runs".
 
 Fixes found by these runs
 -------------------------

@@ -1,0 +1,161 @@
+Power-down
+==========
+
+PD is a VDDD logic input. The seventh level shifter carries it into the VDDA domain as ``pd_a``
+and ``pdb_a``. With ``pd_a`` high the bias block pulls vpb to VDDA, which turns off the bias copy,
+the amplifier's tail and top sources and the cascode bias, and the start-up pulls VG to VDDA, which
+turns off Mout. The start-up's kick is held off at the same time, so it does not fight the pull-up.
+The tap switches open and VREF is pulled to VSSA. VDDA then draws leakage only.
+
+While VDDD is absent, the shared detector ``bg_vddd_detect`` drives ``absent`` high and every
+shifter falls to the state of its rest pin. PD's shifter has its rest pin on VDDA, so the macro
+stays powered down until VDDD is up and PD is driven low. The trim shifters rest on code 32 as
+before. The converter that VREF serves runs on VDDD, so nothing needs the reference in that state.
+
+Testbench
+---------
+
+``benches/powerdown.sp`` runs five short transients, each from its own starting state. A run from
+the operating point starts with PD low, VDDD up and the code on the trim pins, with the hints of
+``benches/nodeset.spice``. A ramp run starts from the operating point at VDDA = 0 V, which is all
+zeros.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Stimulus
+     - Figures
+   * - 1 us pulse
+     - operating point
+     - PD high from 2 to 3 us
+     - ``wake_1us_us``
+   * - 100 us pulse
+     - operating point
+     - PD high from 2 to 102 us
+     - ``wake_100us_us``
+   * - long power-down
+     - operating point
+     - PD high from 2 to 302 us
+     - ``idd_pd_na`` and ``vref_pd_mv`` from 202 to 302 us, ``wake_long_us``
+   * - PD through the ramp
+     - VDDA ramp of 10 us
+     - PD high until 40 us
+     - ``wake_ramp_us``
+   * - VDDD late
+     - VDDA ramp of 10 us, VDDD at 0 V
+     - VDDD and the trim pins rise in 1 us at 150 us, PD low
+     - ``idd_absent_na`` and ``vref_absent_mv`` from 100 to 150 us, ``wake_vddd_us``
+
+A wake is the time from PD's fall, or from the start of VDDD's rise, until VREF stays within
+0.1 % of its value before the first pulse. Each wake window is 100 us long. ``wake_us`` is printed
+only if VREF ends every window inside the band, and every run from the operating point starts
+settled and above 0.8 V. A current is the VDDA current averaged over its window, the share of the
+sign-off's rshunt included. It is taken only if it did not rise by more than 1 % against the window
+before, so a current that is still rising never counts. The long power-down's current still falls
+by about 9 % a window, so it is read high. ``pd_idd_na``, ``pd_vref_mv`` and ``wake_us`` are the
+worst of their runs.
+
+Every run has a 0.2 us step ceiling (note "Solver stall in the short power-down runs"). The old
+bench ran 1.2 ms on a 20 ns ceiling and took 7 minutes at tt, code 0 (same command on commit
+e3b89d6).
+
+Results
+-------
+
+These are from ``signoff sim signoff/anira.toml powerdown --corner CORNER --at code=CODE -j 1`` on
+commit 7c82c71, with the extracted core and the other blocks as schematics. The run time is the
+wall time of the whole command on a shared machine, with up to three other simulations running
+beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Current, PD / VDDD absent
+     - VREF, PD / VDDD absent
+     - Wake after 1 us, 100 us, 300 us
+     - Wake after the ramp, VDDD late
+     - Run time
+   * - tt, 0
+     - 3.73 / 3.35 nA
+     - 20.8 / 0.243 uV
+     - 20.9, 25.4, 25.7 us
+     - 28.3, 29.0 us
+     - 107 s
+   * - tt, 63
+     - 3.73 / 3.35 nA
+     - 20.8 / 0.243 uV
+     - 19.5, 25.2, 25.5 us
+     - 28.1, 28.8 us
+     - 117 s
+   * - slow, 0
+     - 2.86 / 2.66 nA
+     - 13.4 / 0.004 uV
+     - 25.5, 29.4, 29.7 us
+     - 34.1, 35.0 us
+     - 156 s
+   * - slow, 63
+     - 2.86 / 2.66 nA
+     - 13.4 / 0.004 uV
+     - 23.5, 29.4, 29.7 us
+     - 34.1, 34.9 us
+     - 148 s
+   * - fast, 0
+     - 28.20 / 21.92 nA
+     - 38.5 / 40.4 uV
+     - 19.4, 26.2, 26.4 us
+     - 26.9, 27.4 us
+     - 103 s
+   * - fast, 63
+     - 28.87 / 21.92 nA
+     - 38.4 / 40.4 uV
+     - 18.5, 25.9, 26.1 us
+     - 26.7, 27.2 us
+     - 116 s
+
+The current at fast is recorded only. The project's row holds it to 10 nA at tt.
+
+VDDD detector
+-------------
+
+The level and time at which the macro powers down when VDDD goes away come from the crossing deck
+``benches/vddd_late.sp``, run by ``CROSSINGS_JOBS=3 python3 scripts/crossings.py vddd_late`` on
+commit 7c82c71 (see the note "Crossings"). The level is read from a DC sweep of VDDD downward from
+the running reference. The sweep stops with "Timestep too small" at the point where the detector
+flips, and the macro is then found powered down a 5 mV step below it. The time runs from the
+start of a 1 us drop of VDDD to 0 V until ``pd_a`` crosses half of VDDA, on a 20 ns ceiling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDD at power-down, slow fall
+     - Power-down after a 1 us drop
+   * - tt (VDDD 1.2 V)
+     - 0.455 to 0.458 V
+     - 1.6 us
+   * - slow, VDDA 2.7 V (VDDD 1.08 V)
+     - 0.355 V
+     - 109 us
+   * - slow, VDDA 3.6 V
+     - 0.567 V
+     - 1.8 us
+   * - fast (VDDD 1.32 V)
+     - 0.342 V
+     - 1.1 us
+
+At slow with 2.7 V the detector's sensed node is charged by its weak stack alone, so the macro
+powers down about 110 us after VDDD has gone. A scratch run of the same drop at slow, code 63, with
+the drop at 2 us instead of 10 us, flipped after 1.1 us, so the time there depends on small
+differences and is not a margin that we can count on.
+
+Standby case
+------------
+
+The case of a microcontroller that drops VDDD to 0 V in 1 us while the reference runs with PD low
+is not in the power-down bench. The solver stalls at the detector's flip at every step ceiling
+that fits the bench's time (note "Solver stall in the short power-down runs"). The figures above
+show the macro powered down after the drop at every corner that finished, but the current and VREF
+after the wait are not yet checked by a row.

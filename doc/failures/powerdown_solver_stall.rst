@@ -28,6 +28,8 @@ Fix
 ---
 
 Every run of the bench has a 0.2 us ceiling. With it the 1 us pulse run finished at tt, slow and
-fast, codes 0 and 63, in scratch copies. The standby case is left out of the bench, because at
-20 ns it alone would take most of the two minutes. It runs outside CI in the crossing deck
-``vddd_late`` on a 20 ns ceiling.
+fast, codes 0 and 63, in scratch copies, and the whole bench finished at the same six corners and
+codes on commits 1fb62aa and 7c82c71. The standby case is left out of the bench, because at 20 ns
+it alone would take most of the two minutes. The drop runs outside CI in the crossing deck
+``vddd_late`` on a 20 ns ceiling, and even there it stopped at the flip in two of eight runs
+(slow, code 63, at 2.7 and 3.6 V), so the case stays open.

@@ -122,10 +122,12 @@ VDDD detector
 
 The level and time at which the macro powers down when VDDD goes away come from the crossing deck
 ``benches/vddd_late.sp``, run by ``CROSSINGS_JOBS=3 python3 scripts/crossings.py vddd_late`` on
-commit 7c82c71 (see the note "Crossings"). The level is read from a DC sweep of VDDD downward from
-the running reference. The sweep stops with "Timestep too small" at the point where the detector
-flips, and the macro is then found powered down a 5 mV step below it. The time runs from the
-start of a 1 us drop of VDDD to 0 V until ``pd_a`` crosses half of VDDA, on a 20 ns ceiling.
+commit 7c82c71 (see the note "Crossings"). The level comes from a DC sweep of VDDD downward from
+the running reference in 5 mV steps, and is where ``pd_a`` crosses half of VDDA. Where the sweep
+stopped with "Timestep too small" at the detector's flip (tt at code 63, slow at 2.7 V), the level
+given is the point where it stopped. The time runs from the start of a 1 us drop of VDDD to 0 V
+until ``pd_a`` crosses half of VDDA, on a 20 ns ceiling, and is the code 0 figure where code 63
+stopped at the flip.
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ characteristics over the corners, error before and after trim, and area.
 | VSSA | ground | 0 V | analog ground and substrate |
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim inputs; may come up after VDDA |
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
-| PD | input | VDDD logic | power-down, active high; reads low while VDDD is absent, so the reference runs |
+| PD | input | VDDD logic | power-down, active high; rests high while VDDD is absent, so the macro is powered down until VDDD is up and PD is driven low |
 | VREF | output | 0.88 to 1.18 V over the code range and corners, 1.041 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
 The trimmed value is the magic voltage of `make magic` on commit 62c5ef8. The other figures in
@@ -72,7 +72,9 @@ Its pd pulls vpb to VDDA, which turns off the bias block's reference, the tail a
 amplifier's top sources, and turns off the bias copy's clamp. VG is pulled to VDDA, so Mout is
 off, while the start-up's kick is NOR(sense, pd) and stays off, and VREF is pulled to VSSA. The
 seven shifters share one VDDD-absent detector (`bg_vddd_detect`), whose pull-up carries leakage
-while VDDD is present. PD rests low while VDDD is absent, so the reference runs as before.
+while VDDD is present. PD's shifter rests high while VDDD is absent, so the macro stays powered down
+until VDDD is up and PD is driven low. The converter that VREF serves runs on VDDD, so nothing
+needs the reference before then.
 
 When PD falls, the kick pulls VG down at once and the reference starts as it does from a supply
 ramp. `benches/powerdown.sp` raises PD for 1 us, 100 us and 300 us after the reference has

@@ -24,6 +24,17 @@ scratch runs with ``selft=0`` added to the extracted core's npn13G2, with gmin a
 trapezoidal integration, with itl4 at 50, with abstol at 1e-11, with cshunt and with KLU. A smaller
 ceiling makes it rarer.
 
+The standby drop was tried again in a scratch deck from the operating point (VDDD from 1.2 to 0 V
+between 2 and 3 us, 250 us on a 0.2 us ceiling, ``signoff sim`` on commit ab4d9e3 with a scratch
+bench entry). It stopped at slow, code 63, 110 us in, and at tt, code 0, 3.5 us in, again on the Q2
+unit ``xdut.xcore.x123``, while the core still ran at its settled levels and ``absent`` had only
+begun to rise. The same runs with ``selft=0`` on all 25 npn13G2 lines of the extracted netlist, run
+by ngspice in copies of the run folders, stopped at the same points, so the lost self-heating
+switch of the extraction is not the cause. ``.option trtol=1`` let seven of eight corner and code
+pairs finish (tt, slow and fast at codes 0 and 63, slow with 3.6 V), and trtol at 0.5 mended tt,
+code 0 but then stopped slow, code 63. A stall that moves with such options is no base for a
+gated row.
+
 Fix
 ---
 

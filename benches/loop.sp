@@ -27,8 +27,13 @@ Vpd pd_level 0 0
 Rpd pd_level PD 1k
 
 * DEVICE UNDER TEST
-Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF vtop_amp vtop_core anira_open
+Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF vtop_amp vtop_core vpb anira_open
 Cl VREF 0 10p
+
+* BIAS HOLD
+* Open for the first sweep. The second sweep holds vpb to VDDA with 1 uF in the same run, so that
+* both see the same mismatch draw.
+Chold vpb VDDA 1e-18
 
 * TIAN PROBE
 * Both sources are 0 V and 0 A at DC, so the operating point is that of the closed loop.
@@ -37,7 +42,7 @@ Ii 0 vtop_core dc 0 ac 0
 
 * The operating point near -40 C can fail without a hint.
 .nodeset v(vtop_core)=1.25 v(vtop_amp)=1.25 v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.vg)={vdd-0.9}
-.nodeset v(xdut.tail)=1.4 v(xdut.vpb)={vdd-0.9} v(xdut.vnc)=1.4 v(xdut.xbias.vnb)=0.9 v(xdut.vpc)={vdd-1.3}
+.nodeset v(xdut.tail)=1.4 v(vpb)={vdd-0.9} v(xdut.vnc)=1.4 v(xdut.xbias.vnb)=0.9 v(xdut.vpc)={vdd-1.3}
 .nodeset v(xdut.xbias.vcn)=1.5 v(xdut.xbias.cx)=0.7
 
 .option method=gear reltol=1e-4
@@ -83,7 +88,47 @@ if $offset < 5m
   meas ac pm_deg find margin when rr_db=0 fall=1
   let ugb_khz = ugb_hz / 1e3
   let dc_gain_db = rr_db[0]
-  print ugb_khz lf_phase_deg dc_gain_db
+  set ugb = "$&ugb_hz"
+  set pm = "$&pm_deg"
+
+* GAIN MARGIN
+* The first fall of the phase through -180 deg above the crossover. Where the phase never gets
+* there, the attenuation at the end of the sweep stands in.
+  let beyond = (real(frequency) gt $ugb) * (margin le 0)
+  if vecmax(beyond) gt 0
+    meas ac f180_hz when margin=0 fall=1 from=$ugb
+    set f180 = "$&f180_hz"
+    meas ac rr180_db find rr_db at=$f180
+    let gain_margin_db = -rr180_db
+  else
+    echo phase stays above -180 deg up to the end of the sweep
+    let gain_margin_db = -rr_db[length(rr_db) - 1]
+  end
+  print ugb_khz lf_phase_deg dc_gain_db gain_margin_db
+
+* BIAS HELD
+  alter Chold 1u
+  alter Vi acmag=1
+  alter Ii acmag=0
+  ac dec 20 10m 1g
+  set held_run = $curplot
+  alter Vi acmag=0
+  alter Ii acmag=1
+  ac dec 20 10m 1g
+  let vv = {$held_run}.v(vtop_core)
+  let iv = {$held_run}.i(vi)
+  let vc = v(vtop_core)
+  let ic = i(vi)
+  let tian = 2*(iv*vc - vv*ic) + vv + ic
+  let rr = -1/(1 - 1/tian)
+  let rr_db = db(rr)
+  let margin = 180 + 180*ph(rr)/pi
+  let margin = margin - 360*(margin gt 180)
+  meas ac ugb_held_hz when rr_db=0 fall=1
+  meas ac pm_held_deg find margin when rr_db=0 fall=1
+  let ugb_held_khz = ugb_held_hz / 1e3
+  let pm_bias_shift_deg = abs($pm - pm_held_deg)
+  print ugb_held_khz pm_bias_shift_deg
 else
   echo not regulating: VA - VB is $offset V
 end

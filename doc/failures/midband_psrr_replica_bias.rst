@@ -21,15 +21,37 @@ holds 30 dB, so it is open.
 Cause
 -----
 
-Not analysed yet. The only change between the two runs is the bias copy. The amplifier's own
-runs showed that about half of the loop's gain near the crossover runs through the bias block
-(vpb frozen by 1 uF in a scratch loop deck halved the crossover), so the supply's path through
-the bias block into the tail and the top sources is the first suspect. The degenerated replica has
-about a third of the old copy's transconductance.
+The supply reaches VREF through Mout's gate, and the loop's peaking near 1.2 MHz lifts it. We held
+single nodes to a rail with 1 uF in scratch copies of the psrr run folders at fast (the circuit of
+commit e3b89d6) and read the least PSRR and where it sits.
+
+=============================  =================  =================
+Node held                      Code 0             Code 63
+=============================  =================  =================
+none                           27.6 dB, 1.2 MHz   27.7 dB, 1.0 MHz
+vpb to VDDA                    35.6 dB, 501 kHz   31.4 dB, 302 kHz
+VG to VDDA (loop open)         40.3 dB            40.9 dB
+vpc to VDDA                    27.5 dB            27.7 dB
+vnc to VSSA                    28.5 dB            28.2 dB
+=============================  =================  =================
+
+- With VG held, Mout's source-gate voltage cannot move and the loop is open. What is left (Mout's
+  output conductance, the core, the switches) stays 40 dB down, so every figure above that is set
+  by the supply reaching Mout's gate.
+- Without a probe, VDDA minus VG is -22.7 dB of the supply at 1.32 MHz at code 0, and VTOP peaks at
+  -12.6 dB there. The gate follows the supply through Cs only as well as the closed loop lets it.
+  The loop bench gives a crossover of 700 kHz and a gain margin of 10.1 dB at fast and code 0, so
+  the closed loop peaks between the crossover and the -180 deg point at 1.62 MHz.
+- The replica bias puts about 60 % of the loop's gain at the crossover through vpb. The copy of Q1
+  it replaced carried less of it at code 0, so the landed crossover at fast rose and the peaking
+  with it. With vpb held, the crossover falls to 292 kHz and the peak goes away at code 0.
+- At code 63 with vpb held, the least PSRR sits at 302 kHz, next to the crossover (230 kHz), where
+  the loop runs out of gain before the 10 pF behind the tap filters VREF. Held or filtered vpb alone
+  therefore leaves code 63 near 30 dB.
 
 Fix
 ---
 
-Open. The row stands in the pending list with its figure and the three attempts: the Miller
-current into the folding node (note "Miller current into the folding node"), Cs through Rs beside
-the first bias copy, and the same amplifier beside the replica copy.
+Open. A filtered vpb (note "Operating point lost behind the vpb filter") gave 31.0 and 27.8 dB at
+fast, codes 0 and 63, where its operating point held. The row stands with its analysis in the note
+"Loop".

@@ -1,0 +1,59 @@
+Operating point lost behind the vpb filter
+==========================================
+
+We moved the diode Mr of ``bg_bias`` onto a node of its own (vpr) and fed vpb, which carries the
+amplifier's top sources, the tail, Mn and Mkf, through a resistor from it, with a second PD pull-up
+on vpr. Three trials were run with ``signoff sim signoff/anira.toml loop --corner fast,tt,slow
+--at code=0,63 --samples 0`` (extracted core, the other blocks as schematics), each on a working
+copy over commit d8958b0 that was not committed.
+
+- Trial 1: a PMOS of 0.45u/200u with its gate on VSSA as the resistor, the vpb gates as the only
+  capacitor, Cs and Rs as landed.
+- Trial 2: rhigh of 0.5u by 340u (about 1 Mohm) as the resistor, a 20u/20u PMOS capacitor from
+  vpb to VDDA, Cs of 61u by 61u (5.6 pF) and Rs of rppd 1u by 220u (about 57 kohm).
+- Trial 3: as trial 2 with a PMOS of 2u/20u as the resistor.
+
+=====  =====  ===========  ============  ===========  =================
+Trial  Case   Crossover    Phase margin  Gain margin  Shift, vpb held
+                 (kHz)        (deg)         (dB)         (deg)
+=====  =====  ===========  ============  ===========  =================
+1      tt 0   267.1        68.7          32.3         2.25
+1      tt 63  211.1        51.7          39.5         2.16
+1      ff 0   292.6        65.8          32.8         2.37
+1      ff 63  232.1        49.2          40.0         2.30
+2      ff 0   507.9        76.0          20.1         5.86
+2      ff 63  349.8        57.6          27.1         4.57
+3      tt 0   590.4        73.4          19.8         12.9
+3      tt 63  386.2        59.8          26.7         6.33
+3      ff 0   604.3        68.6          20.4         13.2
+3      ff 63  411.6        54.4          27.3         7.76
+=====  =====  ===========  ============  ===========  =================
+
+The missing cases had no operating point. In trial 1 both slow runs fell back to ngspice's transient
+operating point, which stopped after its default 10 us with vpb 0.56 V below vpr, and printed a DC
+loop gain of 68.6 dB and a crossover of 1,390 kHz. In trial 2 every bench at tt failed (loop, psrr,
+ripple, idd, recovery and brownout, "Transient op failed, timestep too small"), and the slow runs
+again came from the transient fallback, as did both slow runs of trial 3. Trial 2 gave a least mid-band PSRR of 31.0 and 27.8 dB at
+fast, codes 0 and 63, and 30.8 dB at fast, 2.7 V and code 0 (``signoff sim signoff/anira.toml psrr
+--corner fast --at code=0,63 --samples 0``, the same working copy). The start-up bench at tt and code 0
+settled in 57.5 us.
+
+Cause
+-----
+
+Not found. In scratch copies of the slow, code 0 run folder (op only), dynamic and true gmin
+stepping and source stepping all failed once vpb hung on 300 kohm or more, and succeeded with an
+ideal 10 kohm. These also failed at slow: an ideal 1 Mohm, PMOS resistors of 0.45u/50u, 1u/40u and
+2u/20u, an NMOS resistor with its gate on VDDA, nodesets on every amplifier and bias node taken from
+the landed solution, itl1 of 1000, gminfactor of 2 and 3, gmin of 1e-10 and 1e-11, gminsteps=0,
+two back-to-back PMOS diodes across the resistor, and Mn and Mkf moved onto vpr. Only rshunt=1e10
+converged. By hand that shunt draws 0.36 nA from every node held at VDDA, and the power-down state
+holds dozens of such nodes (decoder lines, VG and the bias nodes), against a budget of 10 nA. The transient fallback needs about ten time constants of the filter (several tens
+of microseconds) where ngspice gives it 10 us.
+
+Fix
+---
+
+Open. The product keeps the landed vpb. The filter moved the loop as intended where the operating
+point held (note "Loop"), so the next attempt should give the solver a DC path of its own to vpb
+that carries no signal, or run every bench's operating point as a long enough transient.

@@ -70,7 +70,25 @@ under 15 dB. With vpb held, the crossover at slow and code 63 is 182 kHz, under 
 Supply rejection
 ----------------
 
-The least PSRR from 10 kHz to 5 MHz is set by the supply reaching Mout's gate at both codes. With
+``signoff sim signoff/anira.toml psrr --corner tt,slow,fast --at code=0,63`` on commit 7bcabf7
+(extracted core, other blocks as schematics) gave these figures, with fast at 2.7 V from the same
+command with ``--corner fast --at vdd=2.7``.
+
+===========  ====  ============  ======================
+Corner       Code  PSRR at DC    Least, 10 kHz to 5 MHz
+                   (dB)          (dB)
+===========  ====  ============  ======================
+tt           0     105.8         29.5
+tt           63    100.4         29.6
+slow         0     108.3         32.1
+slow         63    102.9         31.9
+fast         0     85.2          27.6
+fast         63    83.9          27.7
+fast, 2.7 V  0     93.4          26.1
+fast, 2.7 V  63    91.8          26.0
+===========  ====  ============  ======================
+
+The least PSRR is set by the supply reaching Mout's gate at both codes. With
 VG held to VDDA (loop open, Mout's source-gate voltage fixed) the least PSRR at fast was 40.3 and
 40.9 dB at codes 0 and 63, so Mout's output conductance, the core and the switches are not the
 limit.
@@ -111,7 +129,7 @@ Open rows
 ---------
 
 ==========================  ===================================================  ==========
-Row                         Worst case on the product                            Limit
+Row                         Worst case (loop on 2295a5c, psrr on 7bcabf7)        Limit
 ==========================  ===================================================  ==========
 loop_gain_margin            10.1 dB at fast, code 0                              15 dB
 loop_bias_independence      22.1 deg at slow, code 63                            5 deg

@@ -336,3 +336,71 @@ schematics).
      - Sign-off runs the kit's DRC decks on every drawn block, and their latch-up and metal rules
        judge both. The project writes no check that sign-off makes, and the README says so.
      - sign-off's drc on the drawn core
+
+Review of the second circuit
+----------------------------
+
+The second circuit (the larger input pair, Cs through Rs from VG to VDDA, the replica bias copy on
+VB, power-down) was read and simulated on the extracted core: the loop broken at VTOP at slow and
+fast, the supply path probed node by node at fast and code 0, and the power-down bench at tt. Each
+case below held for that circuit. Figures without another source are from ``signoff sim
+signoff/anira.toml loop`` on commit 2295a5c and ``signoff sim signoff/anira.toml psrr`` on commit
+7bcabf7, at tt, slow and fast, codes 0 and 63 (extracted core, the other blocks as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The least PSRR from 10 kHz to 5 MHz is 27.6 dB at fast, code 0 (26.0 dB at 2.7 V), at
+       1.2 MHz. The return ratio's phase reaches -180 deg at 1.53 to 1.70 MHz with only 10.1 dB
+       of gain margin, so the closed loop peaks there and lifts the supply onto VTOP.
+     - risks the project's mid-band row
+     - Open. The loop bench now prints the gain margin. Probing shows that the supply reaches
+       VREF through Mout's gate at both codes (40.3 dB with VG held), with the peaking at code 0
+       and the loop's lack of gain beside the crossover at code 63 (note "Loop"). Three filtered
+       bias trials are recorded, and the rows stand in the pending list.
+     - ``loop_gain_margin`` (15 dB); ``psrr_midband`` and ``psrr_midband_crossing`` (30 dB)
+   * - About 60 % of the loop's gain at the crossover runs through the bias block. With vpb held to
+       VDDA by 1 uF, the margin moves by up to 22.1 deg (slow, code 63) and the crossover there
+       falls from 291 to 182 kHz.
+     - risks the loop rows once the amplifier is drawn
+     - Open. A resistor into vpb from the diode Mr quiets the bias (2.4 deg of shift or less at
+       tt and fast with a 0.45u/200u PMOS), but the operating point failed at slow in every trial
+       (note "Operating point lost behind the vpb filter"). The landed bias stays, and the row
+       stands in the pending list.
+     - ``loop_bias_independence`` (5 deg), printed by the loop bench with vpb held in the same
+       sample
+   * - PD's level shifter rested low while VDDD was absent, so a microcontroller that gates its
+       core supply kept the reference running at 22 uA.
+     - product weakness
+     - PD's shifter rests high, so the macro stays powered down until VDDD is up and PD is driven
+       low. With VDDD held at 0 V through the ramp, VDDA draws 3.35 nA at tt and VREF sits within
+       0.3 uV of VSSA, and the wake after VDDD arrives is 29.0 us at tt and 35.0 us at slow (note
+       "Power-down"). The case of VDDD falling while the reference runs is not in the bench,
+       because ngspice stalls at the detector's switch-over, and stands in the pending list.
+     - ``pd_current``, ``pd_vref`` and ``wake`` with the VDDD-absent case; ``vddd_late`` in the
+       crossings
+   * - The power-down bench ran 1.2 ms on a 20 ns step ceiling, 8 minutes at tt and 20 at fast, and
+       the kick fault reran it at every corner and code in series. CI took 75 minutes.
+     - risks CI's time limit
+     - Five short transients, each from its own starting state, on a 0.2 us ceiling. One run
+       takes 107 to 117 s at tt and 148 to 156 s at slow (note "Power-down"), and the kick fault
+       still fails ``wake`` at every corner and code.
+     - the bench's run time; CI's time in the README
+   * - Quieting the bias takes about half of the loop's gain at the crossover with it: with vpb held
+       the crossover at slow, code 63 is 182 kHz.
+     - risks the crossover rows
+     - Every filter trial reports its crossover. The amplifier's own gm over Cs must rise by 1.4
+       to 1.8 times with a quiet bias, which the second trial's Cs of 5.6 pF began.
+     - ``loop_crossover`` and ``loop_crossover_mismatch``
+   * - With PD resting high, no bench dropped VDDD while the reference ran, and the detector
+       returned at slow and 2.7 V only at VDDD = 0 V and after about 100 us.
+     - risks the power-down mode
+     - The level and time at which the macro powers down are measured at every corner and
+       stated in the datasheet (0.34 to 0.57 V, 1.1 to 1.8 us after a 1 us fall, about 110 us at
+       slow with 2.7 V). The standby case itself stands in the pending list.
+     - ``vddd_late`` in the crossings (note "Power-down")

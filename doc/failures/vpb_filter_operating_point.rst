@@ -54,6 +54,17 @@ of microseconds) where ngspice gives it 10 us.
 Fix
 ---
 
-Open. The product keeps the landed vpb. The filter moved the loop as intended where the operating
+Open. The product keeps the landed vpb.
+
+A fourth trial ran the circuit of trial 2 with ngspice's transient operating point given a supply
+ramp (``optran 1 1 1 100n 300u 100u`` in the configuration's init lines, a scratch copy over commit
+f2af44b, ``signoff sim signoff/anira.toml loop --corner slow,tt --at code=0,63 --samples 0``).
+gmin and source stepping failed as before, and the ramped transient then finished in all four
+runs, with crossovers of 271 to 463 kHz, 64.8 to 91.8 deg of margin and 19.5 to 26.7 dB of gain
+margin. The phase at 10 mHz was 132 to 180 deg, against 0.6 to 4.1 deg on the landed circuit, and
+the run with vpb held found no crossover, so those points are not the settled operating point
+that the AC runs need. The same ramp with the 0.45u/200u PMOS of trial 1 (about 16 Mohm by hand,
+and about 70 us with the gates on vpb) gave 49.8 deg at 10 mHz at slow, code 0. A filter whose
+node settles within the ramp, and an operating point that the DC methods reach, are still needed. The filter moved the loop as intended where the operating
 point held (note "Loop"), so the next attempt should give the solver a DC path of its own to vpb
 that carries no signal, or run every bench's operating point as a long enough transient.

@@ -44,6 +44,7 @@ Ii 0 vtop_core dc 0 ac 0
 .nodeset v(vtop_core)=1.25 v(vtop_amp)=1.25 v(xdut.va)=0.7 v(xdut.vb)=0.7 v(xdut.vg)={vdd-0.9}
 .nodeset v(xdut.tail)=1.4 v(vpb)={vdd-0.9} v(xdut.vnc)=1.4 v(xdut.xbias.vnb)=0.9 v(xdut.vpc)={vdd-1.3}
 .nodeset v(xdut.xbias.vcn)=1.5 v(xdut.xbias.cx)=0.7
+.nodeset v(xdut.pd_a)=0 v(xdut.pdb_a)={vdd} v(xdut.absent)=0
 
 .option method=gear reltol=1e-4
 

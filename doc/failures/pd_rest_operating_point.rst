@@ -20,8 +20,8 @@ rest strap, with ``selft=0`` on the extracted npn13G2 lines, and with the hints 
 Fix
 ---
 
-The shared operating-point hints (``benches/nodeset.spice``, and the loop deck's own) now also
-give PD's state in the running reference: ``pd_a`` low, ``pdb_a`` at VDDA and ``absent`` low.
-``signoff sim signoff/anira.toml psrr loop -j 6`` on the same commit with the hints then met
-psrr_crossing (91.76 dB) and psrr_crossing_mismatch (90.61 dB over 20 samples), and every loop row
-that was met before.
+The shared operating-point hints (``benches/nodeset.spice``, and the loop deck's own) now also give
+PD's state in the running reference: ``pd_a`` low, ``pdb_a`` at VDDA and ``absent`` low. ``signoff
+sim signoff/anira.toml psrr loop -j 6`` with the hints (the decks and netlists of commit 9363382)
+then met psrr_crossing (91.76 dB) and psrr_crossing_mismatch (90.61 dB over 20 samples), and every
+loop row that was met before.

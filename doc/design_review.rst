@@ -389,7 +389,8 @@ signoff/anira.toml loop`` on commit 2295a5c and ``signoff sim signoff/anira.toml
      - risks CI's time limit
      - Five short transients, each from its own starting state, on a 0.2 us ceiling. One run
        takes 107 to 117 s at tt and 148 to 156 s at slow (note "Power-down"), and the kick fault
-       still fails ``wake`` at every corner and code.
+       still fails ``wake`` at every corner and code. The clean-clone CI run on commit 9363382 took
+       38 minutes, 13 of them in the fault check.
      - the bench's run time; CI's time in the README
    * - Quieting the bias takes about half of the loop's gain at the crossover with it: with vpb held
        the crossover at slow, code 63 is 182 kHz.

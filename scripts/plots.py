@@ -26,6 +26,7 @@ COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 DPI = 80
 SIZE = (6.4, 3.6)
 TEMPS = [-40 + 5 * index for index in range(34)]
+MIDBAND_DB = 30
 
 
 # NETLIST
@@ -200,9 +201,13 @@ def main():
         rows = []
         for corner, (code, frequency, rejection) in curves.items():
             least, where = lowest_point(frequency, rejection)
-            low, high = span_below(frequency, rejection, 25)
+            # the band under the project's mid-band row, which a met corner does not have
+            band = "none"
+            if least < MIDBAND_DB:
+                low, high = span_below(frequency, rejection, MIDBAND_DB)
+                band = f"{low / 1e3:.0f} kHz to {high / 1e6:.1f} MHz"
             rows.append([corner, str(code), f"{value_at(frequency, rejection, 1):.1f} dB",
-                         f"{least:.1f} dB at {where / 1e3:.0f} kHz", f"{low / 1e3:.0f} kHz to {high / 1e6:.1f} MHz",
+                         f"{least:.1f} dB at {where / 1e3:.0f} kHz", band,
                          f"{value_at(frequency, rejection, 20e6):.1f} dB"])
         settled = []
         for corner, (code, time, supply, vref) in waves.items():
@@ -211,7 +216,7 @@ def main():
                   "trimmed codes of its sign-off run.")
         path = Path(arguments.datasheet)
         text = runs.replace(path.read_text(), "PSRR", [source, ""] + runs.list_table(
-            ["Corner", "Code", "At 1 Hz", "Least", "Below 25 dB", "At 20 MHz"], rows))
+            ["Corner", "Code", "At 1 Hz", "Least", f"Below {MIDBAND_DB} dB", "At 20 MHz"], rows))
         text = runs.replace(text, "STARTUP", [f"{source} VREF stays within 0.1 % of its value at 80 us from "
                                               f"{', '.join(settled[:-1])} and {settled[-1]}."])
         path.write_text(text)

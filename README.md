@@ -50,7 +50,7 @@ characteristics over the corners, error before and after trim, and area.
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| VDDA | supply | 2.7 to 3.6 V | analog supply, 22.0 uA at 3.3 V and 27 C |
+| VDDA | supply | 2.7 to 3.6 V | analog supply, 21.7 uA at 3.3 V and 27 C |
 | VSSA | ground | 0 V | analog ground and substrate |
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim inputs; may come up after VDDA |
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
@@ -58,10 +58,10 @@ characteristics over the corners, error before and after trim, and area.
 | VREF | output | 0.88 to 1.18 V over the code range and corners, 1.041 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
 The trimmed value is the magic voltage of `make magic` on commit 62c5ef8. The other figures in
-this section are from the first circuit's sign-off run named under Results. VREF has a source
-resistance of 34 to 63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0
-at 27 C). After an emptied 10 pF array is put back beside the 10 pF load, VREF
-first drops by about half and then returns within 0.1 % in 20 us at the worst corner and code. The
+this section are from the sign-off run named under Results. VREF has a source resistance of 34 to
+63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0 at 27 C). After an
+emptied 10 pF array is put back beside the 10 pF load, VREF first drops by about half and then
+returns within 0.1 % in 16 us at the worst corner and code. The
 limit that the project holds it to is 35 us. A converter that samples VREF more often needs a
 buffer or a reservoir capacitor of its own.
 
@@ -77,50 +77,59 @@ until VDDD is up and PD is driven low. The converter that VREF serves runs on VD
 needs the reference before then.
 
 When PD falls, the kick pulls VG down at once and the reference starts as it does from a supply
-ramp. `benches/powerdown.sp` raises PD for 1 us, 100 us and 300 us after the reference has
-settled, and also holds PD high through the 10 us VDDA ramp and releases it later. Its wake figure
-is the worst of the four. The figures are from the spec check of `signoff run
-signoff/anira.toml` in a clean clone of commit 99185fe, except the fast corner's current, which is
-from `signoff sim signoff/anira.toml powerdown --corner fast --at code=0,63` on commit 62c5ef8.
+ramp. `benches/powerdown.sp` runs five short transients, each from its own starting state: PD high
+for 1 us, 100 us and 300 us from the settled reference, PD held through the 10 us VDDA ramp, and
+VDDD held at 0 V through the ramp and raised at 150 us with PD low. The current and VREF are read at
+the end of the 300 us power-down and with VDDD absent, and the wake is the worst of the five (note
+"Power-down" under `doc/`). `signoff sim signoff/anira.toml powerdown --corner tt -j 1` on commit
+220a9c4 ran its three tt points in series in 5.5 minutes on an otherwise idle machine, about 110 s a
+run, and in the CI run below each tt run took 121 to 130 s with every core busy. The figures are
+from the spec check of `signoff run signoff/anira.toml` in a clean clone of commit 9363382.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| VDDA current in power-down | 3.73 nA | | 28.2 to 28.9 nA | 10 nA at tt |
-| VREF in power-down, codes 0 and 63 | 0.021 mV | 0.013 mV | 0.038 mV | 10 mV |
-| wake to 0.1 %, codes 0 and 63 | 28.3 us | 34.2 us | 27.0 us | 100 us |
+| VDDA current, PD high | 3.73 nA | 2.86 nA | 28.2 to 28.9 nA | 10 nA at tt |
+| VDDA current, VDDD absent | 3.35 nA | 2.66 nA | 21.9 nA | 10 nA at tt |
+| VREF in power-down, codes 0 and 63 | 0.021 mV | 0.013 mV | 0.040 mV | 10 mV |
+| wake to 0.1 % after PD, codes 0 and 63 | 28.3 us | 34.2 us | 26.9 us | 100 us |
+| wake to 0.1 % after VDDD arrives, codes 0 and 63 | 29.0 us | 35.0 us | 27.4 us | 100 us |
 
-The current includes the 1 Tohm shunt that the configuration's options put on every node. The Verilog-A
-model has no PD pin yet.
+The current includes the 1 Tohm shunt that the configuration's options put on every node. When VDDD
+goes away while the reference runs, the detector powers the macro down at 0.34 to 0.57 V of VDDD,
+1.1 to 1.8 us after a 1 us fall, but about 110 us after it at slow with 2.7 V (crossing deck
+`vddd_late` on commit 7c82c71). That standby case is not in the power-down bench, because ngspice
+stalls at the detector's switch-over, and it stands in `signoff/pending`. The Verilog-A model has
+no PD pin yet.
 
 ## Results
 
-Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF PASS) and `signoff run
-signoff/anira_core.toml` (SIGNOFF PASS) on commit 7abc68f, tabled from their runs by
-`scripts/results.py`. In every transistor row the core is its extracted layout, and the other
-blocks are schematics with estimated wire loads. The model's row holds the Verilog-A model against
-the same netlists, the testbench rows simulate the register's RTL, and the flow rows read the
-routed register. Typical is the worst value at tt (3.3 V, 27 C) over the codes
+Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF OPEN) and `signoff run
+signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit 9363382,
+tabled from their runs by `scripts/results.py`. In every transistor row the core is its extracted
+layout, and the other blocks are schematics with estimated wire loads. The model's row holds the
+Verilog-A model against the same netlists, the testbench rows simulate the register's RTL, and the
+flow rows read the routed register. Typical is the worst value at tt (3.3 V, 27 C) over the codes
 and samples that the row runs. Worst is taken over tt, slow (ss, wcs passives, 2.7 V, -40 C) and
 fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 
 | Figure | Limit | Typical | Worst | Where | Core | Status |
 |---|---|---|---|---|---|---|
-| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | 1.457 | 1.4573 | tt | extracted | met |
-| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.951 | 1.9512 | tt sample 13 | extracted | met |
-| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | -2.043 | -2.043 | tt | extracted | met |
-| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | -2.043 | -5.7672 | fast | extracted | met |
-| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 10.97 | 11.199 | fast | extracted | met |
-| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 19.51 | 19.511 | tt sample 3 | extracted | met (stretch) |
-| PSRR at DC | at least 55 dB | 81.62 | 71.541 | fast code=63 | extracted | met |
-| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 2.234 | 2.2342 | tt code=63 | extracted | met |
-| supply current, from a transient | at most 40 uA | 22 | 22 | tt | extracted | met |
-| loop phase margin into 10 pF | at least 50 deg | 71.92 | 66.116 | fast code=0 | extracted | met |
-| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 29.86 | 32.822 | slow code=0 | extracted | met |
-| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9294 | 0.88375 | fast code=0 | extracted | met |
-| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9154 | 0.93696 | slow code=63 | extracted | met |
-| error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.36502 | tt, sigma of 30 samples | extracted | met |
-| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 101.3 | 116.71 | fast | extracted | met (stretch) |
-| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1654 | 0.19 | slow | model against extracted | met |
+| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | 0.9366 | 0.9366 | tt | extracted | met |
+| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.635 | -1.707 | slow sample 5 | extracted | met |
+| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | 0.9366 | 0.9366 | tt | extracted | met |
+| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | 0.9366 | 7.3852 | slow | extracted | met |
+| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 9.436 | 9.637 | slow | extracted | met |
+| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 13.48 | 13.483 | tt sample 6 | extracted | met (stretch) |
+| PSRR at DC | at least 55 dB | 100.4 | 83.907 | fast code=63 | extracted | met |
+| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 0.5051 | 0.96555 | fast code=63 | extracted | met |
+| supply current, from a transient | at most 40 uA | 21.75 | 21.745 | tt | extracted | met |
+| loop phase margin into 10 pF | at least 50 deg | 74.35 | 65.99 | fast code=0 | extracted | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 35.38 | 41.778 | slow code=0 | extracted | met |
+| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9301 | 0.88453 | fast code=0 | extracted | met |
+| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9588 | 0.97802 | slow code=63 | extracted | met |
+| error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.15837 | tt, sigma of 30 samples | extracted | met |
+| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 77.99 | 88.299 | fast | extracted | met (stretch) |
+| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.0621 | 0.0991 | fast | model against extracted | met |
 | self-checking bench failures | at most 0  | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset | at most 0  | 0 | 0 | tt | RTL | met |
 | routing violations of the trim logic | at most 0  | 0 | 0 | tt | routed gates | met |
@@ -129,39 +138,61 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | hold slack at the slow corner, 5 % derate | at least 0 ns | 0.5677 | 0.5677 | tt | routed gates | met |
 | hold slack at the fast corner, 5 % derate | at least 0 ns | 0.1387 | 0.1387 | tt | routed gates | met |
 | spread of the end values of the three start-up runs, so that no run may end on a wrong level | at most 0.1 % | 0 | 0 | tt code=0 | extracted | met |
-| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.002013 | 0.002908 | fast | extracted | met |
-| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.0014856 | slow vdd=3.6 | extracted | met |
-| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 16.83 | 19.707 | slow code=0 | extracted | met |
-| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 86.006 | fast code=63 vdd=2.7 | extracted | met |
-| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 84.923 | fast code=63 vdd=2.7 sample 10 | extracted | met |
-| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 0.1548 | 0.98412 | slow code=63 | extracted | met |
-| crossover of the return ratio into 10 pF | at least 200 kHz | 265.5 | 221.72 | slow code=63 | extracted | met |
-| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 10.37 | 11.511 | fast code=0 | extracted | met |
-| PSRR at DC, on the extracted core | at least 55 dB | 81.62 | 71.541 | fast code=63 | extracted | met |
+| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.0002366 | 0.00051811 | fast | extracted | met |
+| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.00021671 | slow vdd=3.6 | extracted | met |
+| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 13.51 | 15.658 | slow code=0 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 91.765 | fast code=63 vdd=2.7 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 90.608 | fast code=63 vdd=2.7 sample 12 | extracted | met |
+| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 3.16 | 4.0957 | slow code=0 | extracted | met |
+| crossover of the return ratio into 10 pF | at least 200 kHz | 343.6 | 291.32 | slow code=63 | extracted | met |
+| crossover of the return ratio into 10 pF, every mismatch sample | at least 200 kHz |  | 280.06 | slow code=63 sample 17 | extracted | met |
+| loop phase margin into 10 pF, every mismatch sample | at least 50 deg |  | 64.286 | fast code=0 sample 10 | extracted | met |
+| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 8.777 | 9.6266 | fast code=0 | extracted | met |
+| VDDA current after 300 us with PD high, and after the VDDA ramp with VDDD held at 0 V, the larger of the two, from transients | at most 10 nA | 3.731 | 3.7313 | tt | extracted | met |
+| largest VREF in power-down, with PD high and with VDDD absent | at most 10 mV | 0.02082 | 0.040383 | fast code=0 | extracted | met |
+| time until VREF stays within 0.1 % of its running value, after PD of 1 us, 100 us and 300 us, after PD held through the VDDA ramp, and after VDDD arrives late with PD low; the specification's start-up limit | at most 100 us | 28.97 | 34.959 | slow code=63 | extracted | met |
+| error amplifier input offset, sigma over 100 mismatch samples | at most 0.25 mV |  | 0.15883 | tt, sigma of 100 samples | extracted | met |
+| magnitude of the return ratio at 10 mHz | at least 90 dB | 124.1 | 110.04 | fast code=0 | extracted | met |
+| least PSRR from 10 kHz to 5 MHz into 10 pF, the band of the CPU's switching and a buck converter | at least 30 dB | 29.5 | 27.556 | fast code=0 | extracted | missed |
+| least PSRR from 10 kHz to 5 MHz into 10 pF at ff, 125 C and VDDA 2.7 V | at least 30 dB |  | 26.004 | fast code=63 vdd=2.7 | extracted | missed |
+| attenuation of the return ratio where its phase first reaches -180 deg above the crossover, or at the end of the sweep | at least 15 dB | 11.6 | 10.092 | fast code=0 | extracted | missed |
+| change of the phase margin when vpb is held to VDDA by 1 uF in the loop bench's copy of the top | at most 5 deg | 20.47 | 22.063 | slow code=63 | extracted | missed |
+| PSRR at DC, on the extracted core | at least 55 dB | 100.4 | 83.907 | fast code=63 | extracted | met |
 
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
-project's own. The last is the drawn core's own configuration, which also passed DRC (no
-violation) and LVS (126 devices and 68 ports). The ripple is a square wave of 100 mV peak to peak centred on the
-supply, with 1 ns edges. The same run caught the five planted faults of the first circuit: a
-start-up that never pulls VG (startup_level), an emitter ratio of seven (model_agreement), a reset
-value of 0 and a register written on the falling edge (logic_bench), and a tap label on the wrong
-wire of the core's layout (LVS).
+project's own. The last is the drawn core's own configuration, which also passed DRC and LVS. The
+ripple is a square wave of 100 mV peak to peak centred on the supply, with 1 ns edges.
 
-This table is the first circuit's. It has not been regenerated on the second circuit (the new
-amplifier, the replica bias copy and power-down). Their figures in this README and in the note
-"Design review" are from the spec check of `signoff run signoff/anira.toml` in a clean clone of
-commit 99185fe, which met 37 of its 38 rows. A sixth fault, a start-up kick that VG holds off after
-power-down, aims at the wake row, and that run's fault check caught it with the other five
-(5 of 5 in the models configuration).
+The models configuration is not signed off. Its verdict is OPEN, because four of the project's
+rows are missed and stand in `signoff/pending`, each with its figure, its analysis and three
+recorded attempts:
 
-One row is not met. The least PSRR from 10 kHz to 5 MHz (the project's psrr_midband) is 27.6 dB
-at fast against 30 dB in that run. It reached 33.4 dB with the first bias copy and fell when the bias moved to
-the replica of the Q2 branch, and it stands in `signoff/pending` with its three attempts (note
-"Mid-band supply rejection lost with the replica bias" under `doc/failures/`).
+- the least PSRR from 10 kHz to 5 MHz, 27.6 dB at fast against 30 dB, and 26.0 dB at fast with
+  2.7 V;
+- the loop's gain margin, 10.1 dB at fast, code 0, against 15 dB;
+- the change of the phase margin with vpb held to VDDA, 22.1 deg at slow, code 63, against 5 deg.
+
+About 60 % of the loop's gain at the crossover runs through the bias block, which lifts the
+crossover at code 0 to within a decade of the -180 deg point and lets the closed loop peak near
+1.2 MHz. A resistor into vpb quiets the bias as intended wherever the operating point converges,
+but it failed at slow in every trial, so the landed bias stays. The note "Loop" under `doc/` has
+the poles and zeros, the loop bench's figures and the probes of the supply path, and the notes
+"Operating point lost behind the vpb filter" and "Mid-band supply rejection lost with the replica
+bias" under `doc/failures/` the attempts. The power-down bench has no case yet in which VDDD falls
+while the reference runs, which stands in `signoff/pending` too (see Power-down).
+
+The same run's fault check caught all six planted faults: a start-up that never pulls VG
+(startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
+written on the falling edge (logic_bench), a start-up kick that VG holds off after power-down
+(wake), and a tap label on the wrong wire of the core's layout (LVS).
 
 The amplifier's operating point at every corner and crossing, with each device's margin above
 saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 104 mV
 (M8c at fast).
+
+The whole of `.ci/run` on a clean clone of commit 9363382, with an empty HOME, took 38 minutes on
+this 8-core machine on 2026-12-26: 24 minutes in the models configuration's spec check, 13 in its
+fault check and under a minute for the drawn core's configuration.
 
 ## Trim
 
@@ -222,7 +253,7 @@ stock final report gives the worst slack over both corners, so a hook at the end
 on the extracted parasitics and with the derate. The script takes those, checks that the worst of
 them equals the stock report's figure, and takes the router's violation count from its metrics.
 The figures below are from the `flow` and `logic` benches of the sign-off run named under
-Results (commit 7abc68f). The routed register holds 52 cells (894 um2), of which 35 are buffers
+Results (commit 9363382). The routed register holds 52 cells (894 um2), of which 35 are buffers
 that repair hold against the 0.1 ns minimum input delay.
 
 | Figure | Limit | Result |
@@ -246,15 +277,15 @@ edges. Reset is released at 2 us, and single clock edges at 10 to 60 us write co
 must leave the code alone. Codes 25, 42 and 20 give each trim line its own pattern, so that swapped
 lines show. VREF is read against the selected tap 0.1 us before each write and at the end. The
 figures are from the trim_write and trim_write_crossing rows of the sign-off run named under
-Results (commit 7abc68f), with the extracted core and the other blocks as schematics. The limit is
+Results (commit 9363382), with the extracted core and the other blocks as schematics. The limit is
 1 mV.
 
 | Corner | VDDA | VREF less the selected tap, worst of the seven reads |
 |---|---|---|
-| tt | 3.3 V | 0.0020 mV |
-| slow | 2.7 V | 0.0024 mV |
-| slow | 3.6 V | 0.0015 mV |
-| fast | 3.6 V | 0.0029 mV |
+| tt | 3.3 V | 0.00024 mV |
+| slow | 2.7 V | 0.00035 mV |
+| slow | 3.6 V | 0.00022 mV |
+| fast | 3.6 V | 0.00052 mV |
 
 ## Layout
 
@@ -307,13 +338,13 @@ No level of VREF or slope of its PTAT term is fitted from the whole reference. T
 the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
 model at the same code, and prints the largest difference as `model.error_mv`, which the
 specification's model_agreement row holds to 1 mV. The model bench of the sign-off run
-named under Results (commit 7abc68f) printed these figures on the extracted core:
+named under Results (commit 9363382) printed these figures on the extracted core:
 
 | Corner | `model.error_mv` | `model.psrr_error_db` | `model.psrr_error32_db` |
 |--------|------------------|-----------------------|-------------------------|
-| tt     | 0.1654           | 0.412                 | 1.044                   |
-| slow   | 0.190            | 0.376                 | 1.069                   |
-| fast   | 0.1632           | 0.392                 | 0.968                   |
+| tt     | 0.0621           | 2.397                 | 1.963                   |
+| slow   | 0.0468           | 1.391                 | 1.977                   |
+| fast   | 0.0991           | 2.835                 | 2.491                   |
 
 The planted fault `tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the
 layout alike, which LVS still matches and the bench must catch. Applied to a scratch copy of commit 813aa25 and

@@ -31,7 +31,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     parameter real AREA1 = 1.0 from (0:inf);        // Q1 against one unit
     parameter real AREA2 = 1.0 from (0:inf);        // each Q2 unit against one unit
 
-    // BASE CURRENT OF THE BIAS COPY, AS A SHARE OF Q1's CURRENT
+    // BASE CURRENT OF THE BIAS COPY, AS A SHARE OF THE Q2 BRANCH'S CURRENT
     parameter real KB = 0.0013273606;
     parameter real XKB = 1.9718808;
 
@@ -97,7 +97,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
 
     real code, share, dt, vt, nft, vos, drive, top, supply;
     real r1t, rbase, rstep, r2a, r2b, kb;
-    real ib, ia, iq1, vbe1, vbe2, dvbe, vref, rout;
+    real ib, ir2a, ia, iq1, vbe1, vbe2, dvbe, vref, rout;
 
     analog function real diode;
         input current, temp, vt, nft;
@@ -149,10 +149,11 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         vos = VOS0 + VOS1 * dt + VOS2 * dt * dt + VOS3 * dt * dt * dt;
 
         // BRANCH CURRENTS
-        // The amplifier holds VA - VB at vos, so VTOP gives R2A IA = R2B IB (1 + KB) - vos, since
-        // R2B also carries the bias copy's base current, and IA is Q1's current.
+        // The amplifier holds VA - VB at vos, so VTOP gives R2A IR2A = R2B IB - vos. R2A carries
+        // Q1's current IA and the bias copy's base current KB IB.
         ib = I0 * limexp(V(lnib));
-        ia = (r2b * ib * (1 + kb) - vos) / r2a;
+        ir2a = (r2b * ib - vos) / r2a;
+        ia = ir2a - kb * ib;
         iq1 = max(ia, 1e-12);
 
         // PTAT LOOP
@@ -164,7 +165,7 @@ module anira(VDDA, VSSA, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         I(lnib) <+ r1t * ib - (dvbe - vos);
 
         // OUTPUT TAP
-        vref = vbe1 + (rbase + code * rstep) * ia + V(load);
+        vref = vbe1 + (rbase + code * rstep) * ir2a + V(load);
         V(core, VSSA) <+ vref;
         I(core, VREF) <+ V(core, VREF) / rout;
     end

@@ -16,9 +16,10 @@ Xcore vtop va vb
 + tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47
 + tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + VSSA bg_core
-* VB takes about 0.13 of a VTOP change and VA about 0.05, so VB goes to the inverting input
+* VB takes about 0.13 of a VTOP change and VA about 0.05, so VB goes to the inverting input and
+* the bias copy's bases sit on VA
 Xamp VDDA VSSA va vb tail vpb vpc vnc vg vtop bg_amp
-Xbias VDDA VSSA vb tail vpb vpc vnc pd_a pdb_a bg_bias
+Xbias VDDA VSSA va tail vpb vpc vnc pd_a pdb_a bg_bias
 Xstart VDDA VSSA vg pd_a pdb_a bg_startup
 
 * VDDD INPUTS

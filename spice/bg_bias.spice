@@ -1,18 +1,27 @@
-.subckt bg_bias vdda vssa vb tail vpb vpc vnc pd pdb
+.subckt bg_bias vdda vssa va tail vpb vpc vnc pd pdb
 
 * REPLICA OF THE Q2 BRANCH
-* Six units on VB over a copy of R1 carry 0.91 of the branch current, a ratio that holds at every
-* corner because both branches drop NF VT ln 8 across R1. The emitter resistor removes about two
-* thirds of the units' area mismatch against Q2, so by hand the copy spreads about 5.5 %, nearly
-* all of it the core's own current through Q1's single unit. Each unit is its own instance, so
-* that each draws its own mismatch. Their base currents, about 0.15 % of the copy's, load VB and
-* so take part in the magic voltage.
-XQb0 cx vb ve vssa npn13G2 selft=0
-XQb1 cx vb ve vssa npn13G2 selft=0
-XQb2 cx vb ve vssa npn13G2 selft=0
-XQb3 cx vb ve vssa npn13G2 selft=0
-XQb4 cx vb ve vssa npn13G2 selft=0
-XQb5 cx vb ve vssa npn13G2 selft=0
+* Six units over a copy of R1, their bases on VA, which the amplifier holds at VB, carry a copy of
+* the branch current that holds its ratio at every corner because both branches drop NF VT ln 8
+* across R1. The emitter resistor removes about two thirds of the units' area mismatch against Q2,
+* so by hand the copy spreads about 5.5 %, nearly all of it the core's own current through Q1's
+* single unit. Each unit is its own instance, so that each draws its own mismatch. Their base
+* currents, about 0.15 % of the copy's, load VA and so take part in the magic voltage.
+XQb0 cx vr ve vssa npn13G2 selft=0
+XQb1 cx vr ve vssa npn13G2 selft=0
+XQb2 cx vr ve vssa npn13G2 selft=0
+XQb3 cx vr ve vssa npn13G2 selft=0
+XQb4 cx vr ve vssa npn13G2 selft=0
+XQb5 cx vr ve vssa npn13G2 selft=0
+
+* BASE FILTER
+* The copy's current reaches the amplifier's tail and top sources, so a VTOP change on the bases
+* would close a second loop through vpb that the mirror cancels only below its pole. VA takes a
+* third of VB's share of VTOP, and Rb with Cb puts a pole near 27 kHz, a tenth of the slowest
+* crossover (note "Loop"). The bases' 6 nA drops about 8 mV across Rb at tt, which lowers the copy
+* by about a tenth. The node stays within a few millivolts of VA at DC, so the solver finds it.
+XRb va vr vssa rhigh w=0.5u l=480u  $ 1.3 Mohm
+XCb vr vssa cap_cmim w=55u l=55u  $ 4.5 pF
 XRe0 ve rm vssa rppd w=2u l=53u
 XRe1 rm vssa vssa rppd w=2u l=53u
 XMcn vpb vcn cx vssa sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

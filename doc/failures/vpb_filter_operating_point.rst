@@ -38,33 +38,41 @@ fast, codes 0 and 63, and 30.8 dB at fast, 2.7 V and code 0 (``signoff sim signo
 --corner fast --at code=0,63 --samples 0``, the same working copy). The start-up bench at tt and code 0
 settled in 57.5 us.
 
-Cause
------
-
-Not found. In scratch copies of the slow, code 0 run folder (op only), dynamic and true gmin
-stepping and source stepping all failed once vpb hung on 300 kohm or more, and succeeded with an
-ideal 10 kohm. These also failed at slow: an ideal 1 Mohm, PMOS resistors of 0.45u/50u, 1u/40u and
-2u/20u, an NMOS resistor with its gate on VDDA, nodesets on every amplifier and bias node taken from
-the landed solution, itl1 of 1000, gminfactor of 2 and 3, gmin of 1e-10 and 1e-11, gminsteps=0,
-two back-to-back PMOS diodes across the resistor, and Mn and Mkf moved onto vpr. Only rshunt=1e10
-converged. By hand that shunt draws 0.36 nA from every node held at VDDA, and the power-down state
-holds dozens of such nodes (decoder lines, VG and the bias nodes), against a budget of 10 nA. The transient fallback needs about ten time constants of the filter (several tens
-of microseconds) where ngspice gives it 10 us.
-
-Fix
----
-
-Open. The product keeps the landed vpb.
-
 A fourth trial ran the circuit of trial 2 with ngspice's transient operating point given a supply
 ramp (``optran 1 1 1 100n 300u 100u`` in the configuration's init lines, a scratch copy over commit
 f2af44b, ``signoff sim signoff/anira.toml loop --corner slow,tt --at code=0,63 --samples 0``).
 gmin and source stepping failed as before, and the ramped transient then finished in all four
 runs, with crossovers of 271 to 463 kHz, 64.8 to 91.8 deg of margin and 19.5 to 26.7 dB of gain
 margin. The phase at 10 mHz was 132 to 180 deg, against 0.6 to 4.1 deg on the landed circuit, and
-the run with vpb held found no crossover, so those points are not the settled operating point
-that the AC runs need. The same ramp with the 0.45u/200u PMOS of trial 1 (about 16 Mohm by hand,
-and about 70 us with the gates on vpb) gave 49.8 deg at 10 mHz at slow, code 0. A filter whose
-node settles within the ramp, and an operating point that the DC methods reach, are still needed. The filter moved the loop as intended where the operating
-point held (note "Loop"), so the next attempt should give the solver a DC path of its own to vpb
-that carries no signal, or run every bench's operating point as a long enough transient.
+the run with vpb held found no crossover, so those AC runs could not be used. The same ramp with the 0.45u/200u PMOS of trial 1 (about 16 Mohm by hand,
+and about 70 us with the gates on vpb) gave 49.8 deg at 10 mHz at slow, code 0.
+
+Cause
+-----
+
+The filter itself was sound. The fault lay in how ngspice reached the operating point and what it
+did when it failed. In scratch copies of the slow, code 0 loop run folder (op only, commit de1ea21
+with the trial's vpb filter, an ideal resistor in place of the rhigh), these held:
+
+- The DC methods failed at random with the filter's size. With 10 and 100 kohm dynamic gmin
+  stepping converged, with 300 kohm every DC method failed, and with 1 Mohm source stepping
+  converged. A 10 Gohm shunt on the detector's sensed node or on absent, or a nodeset on the
+  detector's two nodes, let the 300 kohm case converge, and adding a nodeset on vpr broke it again.
+  The continuation is fragile, and small changes anywhere in the matrix flip it.
+- A nodeset on every node, taken from a converged solution, let Newton converge at its first
+  attempt in every variant, so the solution exists and sits where the landed circuit's does.
+- The transient operating point that ngspice falls back on gives a wrong AC response at low
+  frequency even where its node voltages match the DC solution to microvolts. With 100 kohm the
+  loop bench gave a phase of 4.1 deg at 10 mHz and 125.0 dB after a DC operating point, and
+  174.9 deg and 126.8 dB after a 300 us transient operating point (``optran 0 0 0 100n 300u 0``).
+  The 130 to 180 deg of the fourth trial came from this, not from an unsettled filter.
+- ``gminsteps=100``, ``srcsteps=100`` and KLU did not help.
+
+Fix
+---
+
+The filter moved to the bias copy's bases, which now sit on VA through 1.3 Mohm of rhigh with
+4.5 pF of cap_cmim to VSSA (note "Loop"). That node carries the bases' current and stays within
+about 8 mV of VA, and dynamic gmin stepping reached the operating point at every corner and code of
+the loop, psrr and the other benches. The phase at 10 mHz, which the loop bench already prints,
+flags a run whose operating point came from the transient fallback.

@@ -311,9 +311,9 @@ TRIM0 to TRIM5 and VREF, but neither VDDD nor PD). It solves the core as the des
 npn13G2's VBE is written against temperature and current, and Q2 is eight such units, a ratio that
 the model states as a constant and never fits. R1 carries VBE1 - VBE2 less the amplifier's offset,
 which is NF VT ln 8 over R1 when the branch currents are equal. R2A and R2B set the ratio of the
-branch currents, and VREF is VBE1 plus the tap's share of R2A times Q1's branch current. Every
-resistor has its own TC1 and TC2, and the base current of the bias block's copy is added to the current
-in R2B. The amplifier's offset follows temperature. VREF follows VDDA through a seventh-order
+branch currents, and VREF is VBE1 plus the tap's share of R2A times R2A's current, which is Q1's
+branch current plus the base current of the bias block's copy. Every resistor has its own TC1 and
+TC2. The amplifier's offset follows temperature. VREF follows VDDA through a seventh-order
 rational response whose numerator moves in a straight line from code 0 to code 63, so the DC
 rejection follows the code as the transistors' does, and VREF leaves through a source resistance
 that depends on the code. The trim pins are read as levels against 0.6 V, so the model has no

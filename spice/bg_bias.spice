@@ -20,7 +20,7 @@ XQb5 cx vr ve vssa npn13G2 selft=0
 * third of VB's share of VTOP, and Rb with Cb puts a pole near 27 kHz, a tenth of the slowest
 * crossover (note "Loop"). The bases' 6 nA drops about 8 mV across Rb at tt, which lowers the copy
 * by about a tenth. The node stays within a few millivolts of VA at DC, so the solver finds it.
-XRb va vr vssa rhigh w=0.5u l=480u  $ 1.3 Mohm
+XRb va vr vssa rhigh w=0.5u l=240u  $ 0.65 Mohm
 XCb vr vssa cap_cmim w=55u l=55u  $ 4.5 pF
 XRe0 ve rm vssa rppd w=2u l=53u
 XRe1 rm vssa vssa rppd w=2u l=53u

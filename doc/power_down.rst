@@ -157,7 +157,51 @@ Standby case
 ------------
 
 The case of a microcontroller that drops VDDD to 0 V in 1 us while the reference runs with PD low
-is not in the power-down bench. The solver stalls at the detector's flip at every step ceiling
-that fits the bench's time (note "Solver stall in the short power-down runs"). The figures above
-show the macro powered down after the drop at every corner that finished, but the current and VREF
-after the wait are not yet checked by a row.
+is not in the power-down bench. On the bench's 0.2 us ceiling the solver stops in four of ten
+corner and code pairs at the step where the detector's first inverter starts to switch, while the
+core has not yet moved (note "Solver stall in the short power-down runs"). Until the case runs in
+every pair, the current and VREF after the wait are not checked by a row.
+
+The six pairs that finished give the figures below. They come from scratch copies of the run
+folders of ``signoff sim signoff/anira.toml powerdown --corner CORNER --at code=0 -j 1`` on commit
+de1ea21, with the extracted core and the other blocks as schematics, and one transient from the
+operating point (PD low, VDDD from its level to 0 V between 2 and 3 us, 250 us on a 0.2 us
+ceiling) run by ngspice in each folder. The current is the VDDA current averaged from 150 to 250 us,
+and it still falls by 6 to 19 % against the 100 us before, so it is read high. VREF is its largest
+magnitude over the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Powered down after the drop
+     - Current
+     - VREF
+   * - tt, 0
+     - 1.44 us
+     - 3.79 nA
+     - 14.2 uV
+   * - tt, 63
+     - 1.56 us
+     - 3.79 nA
+     - 14.3 uV
+   * - slow, 0
+     - 108.7 us
+     - 3.90 nA
+     - 33.5 uV
+   * - fast, 63
+     - 0.95 us
+     - 22.15 nA
+     - 38.3 uV
+   * - slow with VDDA 3.6 V, 0
+     - 1.77 us
+     - 3.92 nA
+     - 8.1 uV
+   * - fast with VDDA 2.7 V, 0
+     - 1.43 us
+     - 15.42 nA
+     - 22.1 uV
+
+The time runs from the start of the drop until ``pd_a`` crosses half of its final level. At slow,
+code 0 the window from 50 to 150 us still holds the detector's slow flip, so only the later window
+counts there.

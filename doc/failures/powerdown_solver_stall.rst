@@ -15,25 +15,88 @@ corner and code pairs at every ceiling from 1 us down to 50 ns, each time just a
 output began to rise. With a 20 ns ceiling it finished at tt, slow and fast (code 63), but took 102
 to 108 s for that run alone.
 
+We repeated the standby drop on commit de1ea21 in scratch copies of the run folders of
+``signoff sim signoff/anira.toml powerdown --corner CORNER --at code=0 -j 1`` (extracted core,
+other blocks as schematics). The control section was replaced by one transient from the operating
+point with PD low, VDDD falling from its level to 0 V between 2 and 3 us, and a 0.2 us ceiling,
+run by ngspice in the copied folder. Four of ten corner and code pairs stopped, again on the Q2
+unit ``xdut.xcore.x123`` (on ``xq1`` with the schematic core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 63
+   * - tt
+     - finished
+     - finished
+   * - slow
+     - finished
+     - stopped at 110.6 us
+   * - fast
+     - stopped at 2.90 us
+     - finished
+   * - slow, VDDA 3.6 V
+     - finished
+     - stopped at 3.59 us
+   * - fast, VDDA 2.7 V
+     - finished
+     - stopped at 3.49 us
+
+
 Cause
 -----
 
-Not fully understood. The step collapses after one rejected step, down to 1e-18 s, and the device
-named is always an npn13G2 of the core whose convergence test keeps failing. The stall stayed in
-scratch runs with ``selft=0`` added to the extracted core's npn13G2, with gmin at 1e-15, with
-trapezoidal integration, with itl4 at 50, with abstol at 1e-11, with cshunt and with KLU. A smaller
-ceiling makes it rarer.
+The cause is narrowed down but not found. Over the last three accepted points before each stop,
+the core's nodes moved by less than 0.1 uV, ``absent`` by less than 10 uV at fast, code 0, and
+the detector's ``present`` was falling (3.57 to 3.22 V at slow with 3.6 V). The named npn13G2 is
+therefore not where the circuit moves. The step is cut about thirteen times in a row from about
+0.1 us, so the solver cannot converge from the last accepted point at any step size.
 
-The standby drop was tried again in a scratch deck from the operating point (VDDD from 1.2 to 0 V
-between 2 and 3 us, 250 us on a 0.2 us ceiling, ``signoff sim`` on commit ab4d9e3 with a scratch
-bench entry). It stopped at slow, code 63, 110 us in, and at tt, code 0, 3.5 us in, again on the Q2
-unit ``xdut.xcore.x123``, while the core still ran at its settled levels and ``absent`` had only
-begun to rise. The same runs with ``selft=0`` on all 25 npn13G2 lines of the extracted netlist, run
-by ngspice in copies of the run folders, stopped at the same points, so the lost self-heating
-switch of the extraction is not the cause. ``.option trtol=1`` let seven of eight corner and code
-pairs finish (tt, slow and fast at codes 0 and 63, slow with 3.6 V), and trtol at 0.5 mended tt,
-code 0 but then stopped slow, code 63. A stall that moves with such options is no base for a
-gated row.
+Earlier scratch runs (commit ab4d9e3) ruled out the self-heating of the extracted npn13G2, gmin,
+trapezoidal integration, itl4, abstol, cshunt and KLU. The trials on de1ea21 below were each run on
+the three short stops (fast at code 0, slow with 3.6 V and fast with 2.7 V at code 63), 30 us long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - VDDA fed through 1 milliohm instead of 10 ohm, ``nobypass``, ``pivrel=0.1`` or ``reltol=1e-3``
+     - all three stop (reltol moves the stops)
+   * - schematic core, or ``selft=0`` on the extraction's npn13G2
+     - stops (tried at slow with 3.6 V)
+   * - detector keeper removed
+     - fast, code 0 finishes, the others stop
+   * - detector coupling device removed
+     - fast, code 0 finishes, slow with 3.6 V stops
+   * - keeper at 0.3u/1u
+     - two finish, fast at code 0 loses its operating point
+   * - Schmitt trigger as the detector's output stage
+     - all three stop
+   * - trim shifters rest only once ``pd_a`` is high (NAND of ``absent`` and ``pd_a``)
+     - all three stop
+   * - weak cross-coupled NMOS keepers in the shifter's latch
+     - fast, code 0 finishes, the others stop
+   * - detector's output disconnected from the shifters, with or without 40 fF on it
+     - all three finish
+   * - ``absent`` driven by an ideal 5 ns edge at the detector's own flip time
+     - all three finish
+   * - trim shifters' rest input fed from ``absent`` through 1 kohm
+     - fast with 2.7 V finishes, the others stop
+   * - PD's shifter's rest input on a node tied to VSSA through 1 kohm
+     - stops (tried at slow with 3.6 V)
+   * - trim shifters' rest input on a node tied to VSSA through 1 kohm
+     - all ten pairs finish (slow, code 63 over 150 us, past its flip at 110 us)
+   * - trim shifters' rest input tied straight to VSSA
+     - slow with 3.6 V, fast with 2.7 V and slow at code 63 stop
+
+The stop needs the detector's switching node to be connected through ``absent`` to the trim
+shifters, but the last two rows differ only in a resistor that carries no current. A change that
+cannot alter the circuit's behaviour still decides whether the run finishes, so we take none of
+these trials as a fix. A circuit that merely passes these ten pairs would move the stop as trtol
+did.
 
 Fix
 ---
@@ -43,4 +106,4 @@ fast, codes 0 and 63, in scratch copies, and the whole bench finished at the sam
 codes on commits 1fb62aa and 7c82c71. The standby case is left out of the bench, because at 20 ns
 it alone would take most of the two minutes. The drop runs outside CI in the crossing deck
 ``vddd_late`` on a 20 ns ceiling, and even there it stopped at the flip in two of eight runs
-(slow, code 63, at 2.7 and 3.6 V), so the case stays open.
+(slow, code 63, at 2.7 and 3.6 V), so the case stays open. The circuit is unchanged.

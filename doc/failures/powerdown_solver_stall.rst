@@ -45,6 +45,7 @@ unit ``xdut.xcore.x123`` (on ``xq1`` with the schematic core).
      - stopped at 3.49 us
 
 
+
 Cause
 -----
 
@@ -52,51 +53,50 @@ The cause is narrowed down but not found. Over the last three accepted points be
 the core's nodes moved by less than 0.1 uV, ``absent`` by less than 10 uV at fast, code 0, and
 the detector's ``present`` was falling (3.57 to 3.22 V at slow with 3.6 V). The named npn13G2 is
 therefore not where the circuit moves. The step is cut about thirteen times in a row from about
-0.1 us, so the solver cannot converge from the last accepted point at any step size.
+0.1 us, so once one attempt fails at the flip, no smaller step recovers.
 
-Earlier scratch runs (commit ab4d9e3) ruled out the self-heating of the extracted npn13G2, gmin,
-trapezoidal integration, itl4, abstol, cshunt and KLU. The trials on de1ea21 below were each run on
-the three short stops (fast at code 0, slow with 3.6 V and fast with 2.7 V at code 63), 30 us long.
+The stop is not certain for a given pair. The same ten pairs with 0.1 and 0.15 us ceilings stopped
+in 12 of 20 runs, and the pairs that stop change with the ceiling. We therefore ran each trial
+below on the ten pairs at 0.1 and 0.2 us (20 runs, 20 us long, 130 us at slow with 2.7 V), except
+where fewer runs are named. The first three rows are circuits that the product cannot use, run only
+to locate the stop.
 
 .. list-table::
    :header-rows: 1
 
-   * - Change
-     - Result
-   * - VDDA fed through 1 milliohm instead of 10 ohm, ``nobypass``, ``pivrel=0.1`` or ``reltol=1e-3``
-     - all three stop (reltol moves the stops)
-   * - schematic core, or ``selft=0`` on the extraction's npn13G2
-     - stops (tried at slow with 3.6 V)
-   * - detector keeper removed
-     - fast, code 0 finishes, the others stop
-   * - detector coupling device removed
-     - fast, code 0 finishes, slow with 3.6 V stops
-   * - keeper at 0.3u/1u
-     - two finish, fast at code 0 loses its operating point
-   * - Schmitt trigger as the detector's output stage
-     - all three stop
-   * - trim shifters rest only once ``pd_a`` is high (NAND of ``absent`` and ``pd_a``)
-     - all three stop
-   * - weak cross-coupled NMOS keepers in the shifter's latch
-     - fast, code 0 finishes, the others stop
-   * - detector's output disconnected from the shifters, with or without 40 fF on it
-     - all three finish
-   * - ``absent`` driven by an ideal 5 ns edge at the detector's own flip time
-     - all three finish
-   * - trim shifters' rest input fed from ``absent`` through 1 kohm
-     - fast with 2.7 V finishes, the others stop
-   * - PD's shifter's rest input on a node tied to VSSA through 1 kohm
-     - stops (tried at slow with 3.6 V)
+   * - Trial
+     - Runs stopped
+   * - detector's output disconnected from the seven shifters
+     - 0 of 20
+   * - ``absent`` driven by an ideal 5 ns edge at 3.5 us, detector disconnected
+     - 0 of 20
+   * - detector fed from its own ideal VDDA source
+     - 12 of 20
    * - trim shifters' rest input on a node tied to VSSA through 1 kohm
-     - all ten pairs finish (slow, code 63 over 150 us, past its flip at 110 us)
-   * - trim shifters' rest input tied straight to VSSA
-     - slow with 3.6 V, fast with 2.7 V and slow at code 63 stop
+     - 0 of 10 at 0.2 us, 5 of 20 at 0.1 and 0.15 us
+   * - pull-up on the sensed node from a 0.3u/10u copy of Mr on vpb, about 30 nA by its W/L (at
+       slow, code 63 the run reached the flip 0.9 us after the drop began instead of 109 us, and
+       stopped there)
+     - 17 of 30 (0.1, 0.15 and 0.2 us)
+   * - 100 fF on ``present``
+     - 10 of 20
+   * - ``.option chgtol=1e-16``, a solver option, run only as a probe
+     - 4 of 20
 
-The stop needs the detector's switching node to be connected through ``absent`` to the trim
-shifters, but the last two rows differ only in a resistor that carries no current. A change that
-cannot alter the circuit's behaviour still decides whether the run finishes, so we take none of
-these trials as a fix. A circuit that merely passes these ten pairs would move the stop as trtol
-did.
+Shorter trials on the three early stops (fast at code 0, slow with 3.6 V and fast with 2.7 V at
+code 63, 30 us on the 0.2 us ceiling) changed which pairs stopped but never cured all three:
+VDDA fed through 1 milliohm, ``nobypass``, ``pivrel=0.1`` and ``reltol=1e-3`` (three stops each),
+the schematic core or ``selft=0`` on the extraction (stops at slow with 3.6 V), the keeper removed
+(one finish), the keeper at 0.3u/1u (two finish, fast at code 0 loses its operating point), a
+Schmitt trigger as the output stage (three stops), the trim shifters resting only once ``pd_a`` is
+high (three stops), and weak cross-coupled NMOS keepers in the shifter's latch (one finish).
+Earlier scratch runs on ab4d9e3 ruled out the self-heating of the extracted npn13G2, gmin,
+trapezoidal integration, itl4, abstol, cshunt and KLU.
+
+The stop needs the detector's own switching to drive the shifters through ``absent``. A clean edge
+from a source never stopped, and neither did the detector switching with nothing behind it. No
+change to the detector or the shifters kept every run going, and a resistor that carries no current
+moved the rate, so we take none of these trials as a fix.
 
 Fix
 ---

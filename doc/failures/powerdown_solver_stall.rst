@@ -58,8 +58,8 @@ therefore not where the circuit moves. The step is cut about thirteen times in a
 The stop is not certain for a given pair. The same ten pairs with 0.1 and 0.15 us ceilings stopped
 in 12 of 20 runs, and the pairs that stop change with the ceiling. We therefore ran each trial
 below on the ten pairs at 0.1 and 0.2 us (20 runs, 20 us long, 130 us at slow with 2.7 V), except
-where fewer runs are named. The first three rows are circuits that the product cannot use, run only
-to locate the stop.
+where fewer runs are named. The first six rows hold ideal elements or cut the detector off, so
+the product cannot use them. They were run only to locate the stop.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,14 @@ to locate the stop.
      - 0 of 20
    * - ``absent`` driven by an ideal 5 ns edge at 3.5 us, detector disconnected
      - 0 of 20
+   * - detector switching on its own, the shifters' rest inputs tied to VSSA through 1 kohm
+     - 0 of 20
+   * - ideal unity buffer from the detector's output to the shifters
+     - 7 of 20
    * - detector fed from its own ideal VDDA source
      - 12 of 20
+   * - 100 kohm and 1 pF between the detector's output inverter and ``absent``
+     - 8 of 20
    * - trim shifters' rest input on a node tied to VSSA through 1 kohm
      - 0 of 10 at 0.2 us, 5 of 20 at 0.1 and 0.15 us
    * - pull-up on the sensed node from a 0.3u/10u copy of Mr on vpb, about 30 nA by its W/L (at
@@ -80,6 +86,9 @@ to locate the stop.
      - 17 of 30 (0.1, 0.15 and 0.2 us)
    * - 100 fF on ``present``
      - 10 of 20
+   * - the same pull-up with a 10u/20u PMOS capacitor from the sensed node to VDDA, so that the
+       flip takes 10 to 20 us (0.2 us ceiling, 80 us long)
+     - 10 of 10
    * - ``.option chgtol=1e-16``, a solver option, run only as a probe
      - 4 of 20
 
@@ -93,8 +102,10 @@ high (three stops), and weak cross-coupled NMOS keepers in the shifter's latch (
 Earlier scratch runs on ab4d9e3 ruled out the self-heating of the extracted npn13G2, gmin,
 trapezoidal integration, itl4, abstol, cshunt and KLU.
 
-The stop needs the detector's own switching to drive the shifters through ``absent``. A clean edge
-from a source never stopped, and neither did the detector switching with nothing behind it. No
+The stop needs the shifters to follow the detector's own switching. A clean edge from a source
+never stopped, and neither did the detector switching with nothing behind it, but an ideal buffer
+or a 100 ns filter between the two did not help, and a slower flip made it worse. Each stop came
+while ``present`` was falling and before ``absent`` had moved by more than a few millivolts. No
 change to the detector or the shifters kept every run going, and a resistor that carries no current
 moved the rate, so we take none of these trials as a fix.
 

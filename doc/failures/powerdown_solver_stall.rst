@@ -53,7 +53,12 @@ The cause is narrowed down but not found. Over the last three accepted points be
 the core's nodes moved by less than 0.1 uV, ``absent`` by less than 10 uV at fast, code 0, and
 the detector's ``present`` was falling (3.57 to 3.22 V at slow with 3.6 V). The named npn13G2 is
 therefore not where the circuit moves. The step is cut about thirteen times in a row from about
-0.1 us, so once one attempt fails at the flip, no smaller step recovers.
+0.1 us, so once one attempt fails at the flip, no smaller step recovers. After the stop, ngspice's
+``show`` reads NaN for every device that we asked for (the core's npn13G2, the bias copy's
+npn13G2 and the detector's PSP MOS), with the extracted core and with the schematic core alike.
+The solution has turned to NaN during the failed attempt, and the retries start from it, which
+would explain why no smaller step recovers and why the npn13G2, the only device here with a
+convergence test of its own currents, is the one named.
 
 The stop is not certain for a given pair. The same ten pairs with 0.1 and 0.15 us ceilings stopped
 in 12 of 20 runs, and the pairs that stop change with the ceiling. We therefore ran each trial
@@ -86,6 +91,12 @@ the product cannot use them. They were run only to locate the stop.
      - 17 of 30 (0.1, 0.15 and 0.2 us)
    * - 100 fF on ``present``
      - 10 of 20
+   * - 1 pF on ``present`` and on ``absent``
+     - 3 of 20
+   * - 1 pF on both latch nodes of every shifter
+     - 7 of 20
+   * - each shifter's strap select moved above its rest device
+     - 12 of 20
    * - the same pull-up with a 10u/20u PMOS capacitor from the sensed node to VDDA, so that the
        flip takes 10 to 20 us (0.2 us ceiling, 80 us long)
      - 10 of 10

@@ -56,9 +56,8 @@ therefore not where the circuit moves. The step is cut about thirteen times in a
 0.1 us, so once one attempt fails at the flip, no smaller step recovers. After the stop, ngspice's
 ``show`` reads NaN for every device that we asked for (the core's npn13G2, the bias copy's
 npn13G2 and the detector's PSP MOS), with the extracted core and with the schematic core alike.
-The solution has turned to NaN during the failed attempt, and the retries start from it, which
-would explain why no smaller step recovers and why the npn13G2, the only device here with a
-convergence test of its own currents, is the one named.
+The solution has turned to NaN during the failed attempt. If the retries start from it, that
+would explain why no smaller step recovers, but we have not found which device first gave NaN.
 
 The stop is not certain for a given pair. The same ten pairs with 0.1 and 0.15 us ceilings stopped
 in 12 of 20 runs, and the pairs that stop change with the ceiling. We therefore ran each trial

@@ -92,6 +92,14 @@ the product cannot use them. They were run only to locate the stop.
      - 10 of 20
    * - 1 pF on ``present`` and on ``absent``
      - 3 of 20
+   * - 3 pF on ``present`` alone, or on ``absent`` alone
+     - 15 of 20, 5 of 20
+   * - 3 pF on ``present`` and on ``absent``
+     - 1 of 40 (0.05, 0.1, 0.15 and 0.2 us)
+   * - 3 pF on ``present`` and 10 pF on ``absent``
+     - 1 of 30 (0.1, 0.15 and 0.2 us)
+   * - 3 pF on both with the output inverter weakened to 0.3u/4u devices
+     - 14 of 30
    * - 1 pF on both latch nodes of every shifter
      - 7 of 20
    * - each shifter's strap select moved above its rest device
@@ -115,9 +123,11 @@ trapezoidal integration, itl4, abstol, cshunt and KLU.
 The stop needs the shifters to follow the detector's own switching. A clean edge from a source
 never stopped, and neither did the detector switching with nothing behind it, but an ideal buffer
 or a 100 ns filter between the two did not help, and a slower flip made it worse. Each stop came
-while ``present`` was falling and before ``absent`` had moved by more than a few millivolts. No
-change to the detector or the shifters kept every run going, and a resistor that carries no current
-moved the rate, so we take none of these trials as a fix.
+while ``present`` was falling and before ``absent`` had moved by more than a few millivolts. Ideal
+capacitance on the detector's output nodes lowers the rate most, but none of these trials kept
+every run going, and a resistor that carries no current moved the rate, so we take none of them as
+a fix. A gated row on the bench runs six corner and code pairs in the spec stage and again under
+the kick fault, so a rate of one in thirty or forty would still fail CI now and then.
 
 Fix
 ---

@@ -44,8 +44,6 @@ unit ``xdut.xcore.x123`` (on ``xq1`` with the schematic core).
      - finished
      - stopped at 3.49 us
 
-
-
 Cause
 -----
 
@@ -109,10 +107,13 @@ the product cannot use them. They were run only to locate the stop.
      - 10 of 10
    * - ``.option chgtol=1e-16``, a solver option, run only as a probe
      - 4 of 20
+   * - KLU instead of Sparse, run only as a probe
+     - 14 of 20
 
 Shorter trials on the three early stops (fast at code 0, slow with 3.6 V and fast with 2.7 V at
 code 63, 30 us on the 0.2 us ceiling) changed which pairs stopped but never cured all three:
 VDDA fed through 1 milliohm, ``nobypass``, ``pivrel=0.1`` and ``reltol=1e-3`` (three stops each),
+``rshunt=1e9`` (two finish),
 the schematic core or ``selft=0`` on the extraction (stops at slow with 3.6 V), the keeper removed
 (one finish), the keeper at 0.3u/1u (two finish, fast at code 0 loses its operating point), a
 Schmitt trigger as the output stage (three stops), the trim shifters resting only once ``pd_a`` is

@@ -110,16 +110,15 @@ the product cannot use them. They were run only to locate the stop.
    * - KLU instead of Sparse, run only as a probe
      - 14 of 20
 
-Shorter trials on the three early stops (fast at code 0, slow with 3.6 V and fast with 2.7 V at
-code 63, 30 us on the 0.2 us ceiling) changed which pairs stopped but never cured all three:
-VDDA fed through 1 milliohm, ``nobypass``, ``pivrel=0.1`` and ``reltol=1e-3`` (three stops each),
-``rshunt=1e9`` (two finish),
-the schematic core or ``selft=0`` on the extraction (stops at slow with 3.6 V), the keeper removed
-(one finish), the keeper at 0.3u/1u (two finish, fast at code 0 loses its operating point), a
-Schmitt trigger as the output stage (three stops), the trim shifters resting only once ``pd_a`` is
-high (three stops), and weak cross-coupled NMOS keepers in the shifter's latch (one finish).
-Earlier scratch runs on ab4d9e3 ruled out the self-heating of the extracted npn13G2, gmin,
-trapezoidal integration, itl4, abstol, cshunt and KLU.
+Shorter trials on the three early stops (fast at code 0, slow with 3.6 V and fast with 2.7 V at code
+63, 30 us on the 0.2 us ceiling) changed which pairs stopped but never cured all three: VDDA fed
+through 1 milliohm, ``nobypass``, ``pivrel=0.1`` and ``reltol=1e-3`` (three stops each),
+``rshunt=1e9`` (two finish), the schematic core or ``selft=0`` on the extraction (stops at slow with
+3.6 V), the keeper removed (one finish), the keeper at 0.3u/1u (two finish, fast at code 0 loses its
+operating point), a Schmitt trigger as the output stage (three stops), the trim shifters resting
+only once ``pd_a`` is high (three stops), and weak cross-coupled NMOS keepers in the shifter's latch
+(one finish). Earlier scratch runs on ab4d9e3 ruled out the self-heating of the extracted npn13G2,
+gmin, trapezoidal integration, itl4, abstol, cshunt and KLU.
 
 The stop needs the shifters to follow the detector's own switching. A clean edge from a source
 never stopped, and neither did the detector switching with nothing behind it, but an ideal buffer

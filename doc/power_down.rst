@@ -157,10 +157,10 @@ Standby case
 ------------
 
 The case of a microcontroller that drops VDDD to 0 V in 1 us while the reference runs with PD low
-is not in the power-down bench. On the bench's 0.2 us ceiling the solver stops in four of ten
-corner and code pairs at the step where the detector's first inverter starts to switch, while the
-core has not yet moved (note "Solver stall in the short power-down runs"). Until the case runs in
-every pair, the current and VREF after the wait are not checked by a row.
+is not in the power-down bench. On ceilings from 0.1 to 0.2 us the solver stops in about half of
+the runs over ten corner and code pairs, at the step where the detector's first inverter starts to
+switch and while the core has not yet moved (note "Solver stall in the short power-down runs").
+Until the case runs in every pair, the current and VREF after the wait are not checked by a row.
 
 The six pairs that finished give the figures below. They come from scratch copies of the run
 folders of ``signoff sim signoff/anira.toml powerdown --corner CORNER --at code=0 -j 1`` on commit

@@ -60,7 +60,7 @@ would explain why no smaller step recovers, but we have not found which device f
 The stop is not certain for a given pair. The same ten pairs with 0.1 and 0.15 us ceilings stopped
 in 12 of 20 runs, and the pairs that stop change with the ceiling. We therefore ran each trial
 below on the ten pairs at 0.1 and 0.2 us (20 runs, 20 us long, 130 us at slow with 2.7 V), except
-where fewer runs are named. The first six rows hold ideal elements or cut the detector off, so
+where fewer runs are named. The first seven rows hold ideal elements or cut the detector off, so
 the product cannot use them. They were run only to locate the stop.
 
 .. list-table::
@@ -76,6 +76,8 @@ the product cannot use them. They were run only to locate the stop.
      - 0 of 20
    * - ideal unity buffer from the detector's output to the shifters
      - 7 of 20
+   * - the same buffer with a gain of 1e-6
+     - 0 of 20
    * - detector fed from its own ideal VDDA source
      - 12 of 20
    * - 100 kohm and 1 pF between the detector's output inverter and ``absent``

@@ -100,6 +100,10 @@ the product cannot use them. They were run only to locate the stop.
      - 1 of 30 (0.1, 0.15 and 0.2 us)
    * - 3 pF on both with the output inverter weakened to 0.3u/4u devices
      - 14 of 30
+   * - 3 pF on both, trim shifters' rest inputs on VSSA, 1 pF on every latch node
+     - 1 of 40 (0.05, 0.1, 0.15 and 0.2 us)
+   * - 3 pF on both, the pull-up on vpb below and a 10u/20u PMOS capacitor on the sensed node
+     - 1 of 20 (60 us long)
    * - 1 pF on both latch nodes of every shifter
      - 7 of 20
    * - each shifter's strap select moved above its rest device

@@ -102,7 +102,7 @@ the product cannot use them. They were run only to locate the stop.
      - 14 of 30
    * - 3 pF on both, trim shifters' rest inputs on VSSA, 1 pF on every latch node
      - 1 of 40 (0.05, 0.1, 0.15 and 0.2 us)
-   * - 3 pF on both, the pull-up on vpb below and a 10u/20u PMOS capacitor on the sensed node
+   * - 3 pF on both, the pull-up on vpb above and a 10u/20u PMOS capacitor on the sensed node
      - 1 of 20 (60 us long)
    * - 1 pF on both latch nodes of every shifter
      - 7 of 20

@@ -17,9 +17,11 @@ XQb5 cx vr ve vssa npn13G2 selft=0
 * BASE FILTER
 * The copy's current reaches the amplifier's tail and top sources, so a VTOP change on the bases
 * would close a second loop through vpb that the mirror cancels only below its pole. VA takes a
-* third of VB's share of VTOP, and Rb with Cb puts a pole near 27 kHz, a tenth of the slowest
-* crossover (note "Loop"). The bases' 6 nA drops about 8 mV across Rb at tt, which lowers the copy
-* by about a tenth. The node stays within a few millivolts of VA at DC, so the solver finds it.
+* third of VB's share of VTOP, and Rb with Cb puts a pole near 54 kHz, under a quarter of the
+* slowest crossover (note "Loop"). A longer Rb quiets the loop further but slows the start-up,
+* because the bias follows VA with this time constant (99 us at slow with 1.3 Mohm). The bases'
+* 6 nA drops about 4 mV across Rb at tt, which lowers the copy by about 5 %.
+* A filter on vpb itself lost the operating point (note "Operating point lost behind the vpb filter").
 XRb va vr vssa rhigh w=0.5u l=240u  $ 0.65 Mohm
 XCb vr vssa cap_cmim w=55u l=55u  $ 4.5 pF
 XRe0 ve rm vssa rppd w=2u l=53u

@@ -8,7 +8,7 @@
 
 * INPUT PAIR
 * 8 x 50u/6u, 2,400 um2 a side: 4.5 mV um / sqrt(2,400) x sqrt(2) = 0.13 mV.
-* Moderate inversion at 2 uA, gm 41 uS a side.
+* Moderate inversion at 2.1 uA, gm 43 uS a side.
 * The gates, 4.9 pF a side, put poles near 1.7 MHz on VB and 5 MHz on VA at tt (note "Loop").
 XM1a f2 inp tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=100.68u
 XM1b f2 inp tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=100.68u
@@ -50,7 +50,7 @@ XM6b vg s7 m6d vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=
 * MIRROR
 * 16u/60u, 960 um2, gm 12.4 uS at 2.9 uA: 0.32 mV x 12.4 / 41 = 0.10 mV at the input.
 * The gate sits on the cascode drain d1, so the mirror carries whatever the top sources give.
-* 5.9 pF of gate against 1/gm3 puts a pole near 330 kHz at tt on half the signal (note "Loop").
+* 5.9 pF of gate against 1/gm3 puts a pole near 340 kHz at tt on half the signal (note "Loop").
 XM3 f1 d1 vssa vssa sg13_hv_nmos w=16u l=60u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XM4 f2 d1 vssa vssa sg13_hv_nmos w=16u l=60u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
@@ -62,7 +62,7 @@ XMout vtop vg vdda vdda sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u
 * The dominant pole is Cs on VG, tied to VDDA so that Mout's gate follows the supply above the
 * crossover. There is no Miller capacitor to VTOP, which held VG to VTOP and let 17 % of a
 * supply tone reach Mout's gate. With the bias copy filtered, the amplifier alone sets the
-* crossover, 8 x 5.1 uS x 0.082 x 55.8 uS x 77 kohm / (2 pi Cs), about 410 kHz at tt and code 0.
+* crossover, 8 x 5.3 uS x 0.082 x 55.8 uS x 77 kohm / (2 pi Cs), about 430 kHz at tt and code 0.
 * Rs puts a left-half-plane zero near 550 kHz against the pole of the 10 pF load behind the tap
 * (210 to 310 kHz). A smaller Rs gave more mid-band supply rejection but under 50 deg at fast and
 * code 63 (note "Loop").

@@ -45,7 +45,7 @@ Cload VREF 0 10p
 save v(VREF) i(Vsupply)
 
 * 1 US PULSE
-* A 0.2 us step ceiling in every run: with 0.5 us and 1 us the solver stopped now and then with
+* A 0.2 us step ceiling in the other runs: with 0.5 us and 1 us the solver stopped now and then with
 * "Timestep too small" on the core's npn13G2 while the core came up. Every run from the operating
 * point is checked to start settled, so that a failed operating point cannot pass for the running
 * reference.
@@ -98,7 +98,9 @@ alterparam pd_start=1
 alterparam pd_rise=1u
 alterparam pd_fall=40u
 reset
-tran 0.2u 140u 0 0.2u
+* 0.15 us here: on 0.2 us the run stopped at tt, 1.4 us into the ramp, on a core npn13G2 that
+* carries no current and whose extracted instance has its self-heating on.
+tran 0.15u 140u 0 0.15u
 let deviation = abs(v(VREF) - $reference) / $reference
 meas tran last4 when deviation=1e-3 cross=last from=40u to=140u
 meas tran end4 find deviation at=140u

@@ -45,7 +45,7 @@ Cload VREF 0 10p
 save v(VREF) i(Vsupply)
 
 * 1 US PULSE
-* A 0.2 us step ceiling in the other runs: with 0.5 us and 1 us the solver stopped now and then with
+* A 0.2 us step ceiling in every run but the last: with 0.5 us and 1 us the solver stopped now and then with
 * "Timestep too small" on the core's npn13G2 while the core came up. Every run from the operating
 * point is checked to start settled, so that a failed operating point cannot pass for the running
 * reference.
@@ -98,9 +98,7 @@ alterparam pd_start=1
 alterparam pd_rise=1u
 alterparam pd_fall=40u
 reset
-* 0.15 us here: on 0.2 us the run stopped at tt, 1.4 us into the ramp, on a core npn13G2 that
-* carries no current and whose extracted instance has its self-heating on.
-tran 0.15u 140u 0 0.15u
+tran 0.2u 140u 0 0.2u
 let deviation = abs(v(VREF) - $reference) / $reference
 meas tran last4 when deviation=1e-3 cross=last from=40u to=140u
 meas tran end4 find deviation at=140u
@@ -116,7 +114,9 @@ alterparam pd_fall=2m
 alterparam vddd_start=0
 alterparam vddd_edge=150u
 reset
-tran 0.2u 250u 0 0.2u
+* 0.15 us here: on 0.2 us the run stopped at tt, 1.4 us into the ramp, on a core npn13G2 that
+* carries no current and whose extracted instance has its self-heating on.
+tran 0.15u 250u 0 0.15u
 meas tran idd_early avg i(Vsupply) from=50u to=100u
 meas tran idd_late avg i(Vsupply) from=100u to=150u
 let vref_distance = abs(v(VREF))

@@ -34,7 +34,7 @@ def statements(text):
 
 
 def device_area_um2(line):
-    """Area of one kit device: gate, source and drain for MOS, the body of rppd and cap_cmim, the npn13G2 cell."""
+    """Area of one kit device: gate, source and drain for MOS, the body of rppd, rhigh and cap_cmim, the npn13G2 cell."""
     words = line.split()
     settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     model = [word for word in words[1:] if "=" not in word][-1].lower()
@@ -46,7 +46,7 @@ def device_area_um2(line):
 
     if model in MOS:
         return size("w") * size("l") * 1e12 + (size("as") + size("ad")) * 1e12
-    if model in ("rppd", "cap_cmim"):
+    if model in ("rppd", "rhigh", "cap_cmim"):
         return size("w") * size("l") * 1e12
     if model == "npn13g2":
         return NPN_CELL_UM2

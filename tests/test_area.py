@@ -24,6 +24,7 @@ def test_mos_counts_gate_source_and_drain():
 
 @pytest.mark.parametrize("line, area", [
     ("X0 tap51 tap50 vssa rppd l=53u w=2u b=0", 106.0),
+    ("XRb va vr vssa rhigh w=0.5u l=240u", 120.0),
     ("XCs vdda vg cap_cmim w=54u l=54u", 2916.0),
     ("XQ1 va va vssa vssa npn13G2 selft=0", 6.7 * 7.11),
 ])
@@ -32,8 +33,8 @@ def test_other_devices(line, area):
 
 
 def test_unknown_device_fails():
-    with pytest.raises(ValueError, match="no area rule for rhigh"):
-        device_area_um2("XR1 a b vssa rhigh w=1u l=10u")
+    with pytest.raises(ValueError, match="no area rule for rsil"):
+        device_area_um2("XR1 a b vssa rsil w=1u l=10u")
 
 
 def test_device_without_length_fails():

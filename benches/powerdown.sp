@@ -41,7 +41,7 @@ Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira
 Cload VREF 0 10p
 
 .control
-* One run takes about 1.8 minutes at tt, 2.6 at slow and 1.8 at fast on this machine.
+* One run takes about 2.8 minutes at tt on an idle core, and up to 5.5 at slow with every core busy.
 save v(VREF) i(Vsupply)
 
 * 1 US PULSE

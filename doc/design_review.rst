@@ -345,7 +345,9 @@ VB, power-down) was read and simulated on the extracted core: the loop broken at
 fast, the supply path probed node by node at fast and code 0, and the power-down bench at tt. Each
 case below held for that circuit. Figures without another source are from ``signoff sim
 signoff/anira.toml loop`` on commit 2295a5c and ``signoff sim signoff/anira.toml psrr`` on commit
-7bcabf7, at tt, slow and fast, codes 0 and 63 (extracted core, the other blocks as schematics).
+7bcabf7, at tt, slow and fast, codes 0 and 63 (extracted core, the other blocks as schematics). The
+figures of the fixes for the loop are from ``signoff sim signoff/anira.toml loop --samples 20`` and
+``psrr`` on commit 9f25a2b at the same corners and codes.
 
 .. list-table::
    :header-rows: 1
@@ -359,19 +361,21 @@ signoff/anira.toml loop`` on commit 2295a5c and ``signoff sim signoff/anira.toml
        1.2 MHz. The return ratio's phase reaches -180 deg at 1.53 to 1.70 MHz with only 10.1 dB
        of gain margin, so the closed loop peaks there and lifts the supply onto VTOP.
      - risks the project's mid-band row
-     - Open. The loop bench now prints the gain margin. Probing shows that the supply reaches
-       VREF through Mout's gate at both codes (40.3 dB with VG held), with the peaking at code 0
-       and the loop's lack of gain beside the crossover at code 63 (note "Loop"). Three filtered
-       bias trials are recorded, and the rows stand in the pending list.
+     - The loop bench prints the gain margin, now 20.1 dB or more at every corner and code and
+       19.2 dB or more over 20 mismatch samples, so the peaking is gone. The least PSRR is still
+       under 30 dB (24.2 dB at fast, code 63, near 1.3 MHz), because Rs, which holds the margin at
+       code 63, lets the supply move Mout's gate (note "Mid-band supply rejection traded for phase
+       margin"). Five further trials are recorded, and the PSRR rows stand in the pending list.
      - ``loop_gain_margin`` (15 dB); ``psrr_midband`` and ``psrr_midband_crossing`` (30 dB)
    * - About 60 % of the loop's gain at the crossover runs through the bias block. With vpb held to
        VDDA by 1 uF, the margin moves by up to 22.1 deg (slow, code 63) and the crossover there
        falls from 291 to 182 kHz.
      - risks the loop rows once the amplifier is drawn
-     - Open. A resistor into vpb from the diode Mr quiets the bias (2.4 deg of shift or less at
-       tt and fast with a 0.45u/200u PMOS), but the operating point failed at slow in every trial
-       (note "Operating point lost behind the vpb filter"). The landed bias stays, and the row
-       stands in the pending list.
+     - The bias copy's bases sit on VA, which moves a third as far as VB, behind 0.65 Mohm and
+       4.5 pF (a pole near 54 kHz). Holding vpb now moves the margin by 4.2 deg or less (4.5 deg in
+       the worst mismatch sample). A resistor into vpb had lost the operating point, and the cause
+       is recorded (note "Operating point lost behind the vpb filter"). The filter slows the
+       start-up and the recovery after the 10 pF dip, which still meet their limits (note "Loop").
      - ``loop_bias_independence`` (5 deg), printed by the loop bench with vpb held in the same
        sample
    * - PD's level shifter rested low while VDDD was absent, so a microcontroller that gates its
@@ -395,8 +399,10 @@ signoff/anira.toml loop`` on commit 2295a5c and ``signoff sim signoff/anira.toml
    * - Quieting the bias takes about half of the loop's gain at the crossover with it: with vpb held
        the crossover at slow, code 63 is 182 kHz.
      - risks the crossover rows
-     - Every filter trial reports its crossover. The amplifier's own gm over Cs must rise by 1.4
-       to 1.8 times with a quiet bias, which the second trial's Cs of 5.6 pF began.
+     - Cs fell from 8.2 to 5.6 pF, so the amplifier alone crosses at 238 kHz at slow, code 63 with
+       vpb held, and the loop at 243 kHz (229.7 kHz over 20 mismatch samples). Rs rose from 13 to
+       52 kohm to hold the margin at fast, code 63 (56.1 deg, 55.8 deg over the samples). Every
+       trial reports its crossover (note "Loop").
      - ``loop_crossover`` and ``loop_crossover_mismatch``
    * - With PD resting high, no bench dropped VDDD while the reference ran, and the detector
        returned at slow and 2.7 V only at VDDD = 0 V and after about 100 us.

@@ -144,3 +144,16 @@ codes on commits 1fb62aa and 7c82c71. The standby case is left out of the bench,
 it alone would take most of the two minutes. The drop runs outside CI in the crossing deck
 ``vddd_late`` on a 20 ns ceiling, and even there it stopped at the flip in two of eight runs
 (slow, code 63, at 2.7 and 3.6 V), so the case stays open. The circuit is unchanged.
+
+With the bias copy's bases filtered (commit fc876fe), the bench stopped at tt, codes 0 and 63, 1.44
+us into the VDDD-absent ramp, again on ``xdut.xcore.x123`` while the core carried no current
+(``signoff sim signoff/anira.toml powerdown --corner tt,slow,fast --at code=0,63`` on commit
+9f25a2b). In a scratch copy of the tt run folder, ``selft=0`` added to the extracted core's 31
+npn13G2 lines let the same deck finish and removed the log's "temperature limiting function
+received NaN", so the extraction's lost ``selft=0`` is one trigger, as in the note "Operating point
+lost on the extracted core's self-heating". A 0.15 us ceiling on the ramp with PD held instead
+stopped the slow runs there 3.15 us in, and a 0.1, 0.12 or 0.25 us ceiling on that run left the tt
+stall in place, which showed that the tt stall was in the last run. With 0.15 us on the VDDD-absent
+ramp and 0.2 us elsewhere, all six corner and code pairs finished in scratch copies, and the deck
+now does that. The stall still moves with any change of the circuit, so every change to the
+macro must rerun this bench at every corner.

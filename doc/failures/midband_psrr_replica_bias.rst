@@ -52,6 +52,7 @@ vnc to VSSA                    28.5 dB            28.2 dB
 Fix
 ---
 
-Open. A filtered vpb (note "Operating point lost behind the vpb filter") gave 31.0 and 27.8 dB at
-fast, codes 0 and 63, where its operating point held. The row stands with its analysis in the note
-"Loop".
+The peaking is gone. The bias copy's bases now sit on VA behind a filter, and the gain margin is
+20 dB or more at every corner and code (note "Loop"). The least PSRR is still under 30 dB, now set
+by Rs against Mout's gate, and the rows stand in the pending list (note "Mid-band supply rejection
+traded for phase margin").

@@ -5,19 +5,21 @@ microcontroller's on-chip ADC from the analog supply (VDDA, 2.7 to 3.6 V), and h
 within 40 ppm/C from -40 to 125 C after a single trim at 27 C. The core is a self-biased Kuijk cell.
 Two branches of diode-connected npn13G2 at an 8:1 emitter ratio are servoed through rppd resistors
 by a two-stage amplifier. The amplifier's bias is a copy of the PTAT current, taken by a replica
-of the Q2 branch (six npn13G2 units over a copy of R1) whose bases sit on VB, so no bias path runs
-back from the amplifier's output. Its dominant pole is a capacitor from VG to VDDA, so the output
-device's gate follows the supply above the loop's crossover. VREF is taken from one of 64 taps on
+of the Q2 branch (six npn13G2 units over a copy of R1) whose bases sit on VA behind a 54 kHz
+filter, so the bias carries little of the loop's signal at the crossover. Its dominant pole is a
+capacitor from VG to VDDA, so the output device's gate follows the supply above the loop's
+crossover. VREF is taken from one of 64 taps on
 the Q1 branch's resistor, selected by a 6-bit trim code through switches that carry no current. PD
 powers the macro down to leakage.
 
 With the kit's npn13G2 model, the voltage at which the temperature slope is flat (the magic
 voltage) is 1.041 V, not the 1.2 V of the class name. The production trim brings every part to it.
 
-The whole macro is transistors on the kit's devices (sg13_hv MOS, npn13G2, rppd and cap_cmim, and
-sg13_lv MOS in the trim inputs). The core (bg_core, the npn13G2 array and the ratio resistors) is
-drawn, clean in the kit's DRC and matched by LVS, and its extraction stands in for its schematic in
-every simulation of the sign-off. The other blocks are schematics with estimated wire loads.
+The whole macro is transistors on the kit's devices (sg13_hv MOS, npn13G2, rppd, rhigh and
+cap_cmim, and sg13_lv MOS in the trim inputs). The core (bg_core, the npn13G2 array and the ratio
+resistors) is drawn, clean in the kit's DRC and matched by LVS, and its extraction stands in for its
+schematic in every simulation of the sign-off. The other blocks are schematics with estimated wire
+loads.
 
 The note "Datasheet" under `doc/` describes the macro for the converter's designer, with its pins,
 characteristics over the corners, error before and after trim, and area.
@@ -34,7 +36,7 @@ characteristics over the corners, error before and after trim, and area.
  conducts;      into the tail,     to VDDA
  pulls VG up    vpb, vpc and vnc;  Mout ─────────────────────► VTOP
  in PD          vpb up in PD         ▲ VA          ▲ VB         │
-   │              ▲ VB               │             │            │
+   │              ▲ VA               │             │            │
    └──── VG ──────┼──────────────────┘             │            │
                   └───────────── bg_core: R2A with 64 taps ─────┤
                                            and Q1 (1 unit)      │
@@ -163,23 +165,21 @@ The rows from the end-value spread of the start-up runs onward, and the last row
 project's own. The last is the drawn core's own configuration, which also passed DRC and LVS. The
 ripple is a square wave of 100 mV peak to peak centred on the supply, with 1 ns edges.
 
-The models configuration is not signed off. Its verdict is OPEN, because four of the project's
-rows are missed and stand in `signoff/pending`, each with its figure, its analysis and three
-recorded attempts:
+The models configuration is not signed off. Its verdict is OPEN, because two of the project's rows
+are missed and stand in `signoff/pending`, each with its figure, its analysis and three further
+recorded attempts: the least PSRR from 10 kHz to 5 MHz, PSRR_MID at fast against 30 dB, and
+PSRR_CROSS at fast with 2.7 V.
 
-- the least PSRR from 10 kHz to 5 MHz, 27.6 dB at fast against 30 dB, and 26.0 dB at fast with
-  2.7 V;
-- the loop's gain margin, 10.1 dB at fast, code 0, against 15 dB;
-- the change of the phase margin with vpb held to VDDA, 22.1 deg at slow, code 63, against 5 deg.
-
-About 60 % of the loop's gain at the crossover runs through the bias block, which lifts the
-crossover at code 0 to within a decade of the -180 deg point and lets the closed loop peak near
-1.2 MHz. A resistor into vpb quiets the bias as intended wherever the operating point converges,
-but it failed at slow in every trial, so the landed bias stays. The note "Loop" under `doc/` has
-the poles and zeros, the loop bench's figures and the probes of the supply path, and the notes
-"Operating point lost behind the vpb filter" and "Mid-band supply rejection lost with the replica
-bias" under `doc/failures/` the attempts. The power-down bench has no case yet in which VDDD falls
-while the reference runs, which stands in `signoff/pending` too (see Power-down).
+The loop is compensated by design (note "Loop" under `doc/`). The bias copy's bases sit on VA
+behind a 54 kHz filter, so holding vpb moves the phase margin by 4.2 deg or less, and the amplifier
+alone crosses above 200 kHz with 5.6 pF on VG and a 52 kohm lead resistor. The gain margin is now
+20 dB or more, so the closed loop no longer peaks. The least mid-band PSRR sits near 1.3 MHz, where
+the lead resistor lets the supply move Mout's gate, and a smaller one costs the phase margin at
+code 63 (note "Mid-band supply rejection traded for phase margin" under `doc/failures/`). The
+filter also slows the start-up and the recovery after the 10 pF dip, which still meet their
+limits. The power-down bench has no case yet in which VDDD falls while the reference runs, and one
+run of the bench takes PD_TIME at tt on an idle core, against the two minutes that CI's time was
+planned on. Both stand in `signoff/pending` (see Power-down).
 
 The same run's fault check caught all six planted faults: a start-up that never pulls VG
 (startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
@@ -187,7 +187,7 @@ written on the falling edge (logic_bench), a start-up kick that VG holds off aft
 (wake), and a tap label on the wrong wire of the core's layout (LVS).
 
 The amplifier's operating point at every corner and crossing, with each device's margin above
-saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 104 mV
+saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 112 mV
 (M8c at fast).
 
 The whole of `.ci/run` on a clean clone of commit 9363382, with an empty HOME, took 38 minutes on

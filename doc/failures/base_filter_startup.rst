@@ -1,0 +1,26 @@
+Start-up slowed by the bias copy's base filter
+==============================================
+
+The first filter on the bias copy's bases was 1.3 Mohm of rhigh (0.5u by 480u) with 4.5 pF of
+cap_cmim, a pole near 27 kHz. It met every loop row, but ``signoff sim signoff/anira.toml startup
+--corner tt,slow,fast --at code=0,63`` on commit 7f42c27 gave 98.9 us at slow and code 63 and
+93.6 us at slow and code 0, against the specification's 100 us and 41.8 us before.
+
+Cause
+-----
+
+The copy's bases follow VA through the filter's time constant, about 6 us at tt and longer at
+slow, where rhigh is higher. In a scratch copy of the slow, code 63 run folder the core reached
+0.75 V on VA by 15 us, but the bases lagged VA by up to 490 mV, so the bias, and with it the
+amplifier, stayed off until about 40 us. After the loop closed, VA moved by another 30 mV, the bases
+followed with the same time constant, and while the copy was a few percent low the cascode bias
+vnc sat low and the folding nodes lost headroom at slow. VA - VB stayed 0.43 mV off, and VREF 4 mV
+low, until the bases caught up near 97 us.
+
+Fix
+---
+
+Rb is 0.65 Mohm (0.5u by 240u), a pole near 54 kHz. The same command on commit fc876fe gave 68.6 us
+at slow and code 63, and the bias shift stayed within its row (4.2 deg at fast, code 63). The
+recovery after the 10 pF dip and the wake after PD are slower for the same reason (note "Loop").
+A bypass of Rb while the start-up's kick runs would shorten the first part only.

@@ -12,11 +12,11 @@ Cause
 The copy's bases follow VA through the filter's time constant, about 6 us at tt and longer at
 slow, where rhigh is higher. In a scratch copy of the slow, code 63 run folder the core reached
 0.75 V on VA by 15 us, but the bases lagged VA by up to 490 mV, so the bias, and with it the
-amplifier, stayed off until about 40 us. The loop closed near 65 us, VA moved by another 35 mV, and
+amplifier, stayed off until about 40 us. The loop closed near 65 us, VA moved by another 50 mV, and
 the bases followed with the same time constant. VREF was still 2 mV low at 90 us and stayed within
 0.1 % from 96.7 us. The same probe with 0.65 Mohm showed why a few percent of copy current matter:
 while the copy was low, the cascode bias vnc sat low, the folding nodes lost headroom at slow, and
-VA - VB was still 0.43 mV off 20 us after the loop closed.
+VA - VB was still 0.43 mV off 15 us after the loop closed.
 
 Fix
 ---

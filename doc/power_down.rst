@@ -57,17 +57,19 @@ before, so a current that is still rising never counts. The long power-down's cu
 by about 9 % a window, so it is read high. ``pd_idd_na``, ``pd_vref_mv`` and ``wake_us`` are the
 worst of their runs.
 
-Every run has a 0.2 us step ceiling (note "Solver stall in the short power-down runs"). The old
-bench ran 1.2 ms on a 20 ns ceiling and took 7 minutes at tt, code 0 (same command on commit
-e3b89d6).
+Every run has a 0.2 us step ceiling but the VDDA ramp with VDDD absent, which has 0.15 us (note
+"Solver stall in the short power-down runs"). The old bench ran 1.2 ms on a 20 ns ceiling and took
+7 minutes at tt, code 0 (same command on commit e3b89d6).
 
 Results
 -------
 
-These are from ``signoff sim signoff/anira.toml powerdown --corner CORNER --at code=CODE -j 1`` on
-commit 7c82c71, with the extracted core and the other blocks as schematics. The run time is the
-wall time of the whole command on a shared machine, with up to three other simulations running
-beside it.
+These are from the sign-off run of the clean-clone CI on commit 6f5b551, with the extracted core and
+the other blocks as schematics. The wakes are longer than on commit 7c82c71 (20.9 to 35.0 us),
+because the bias copy's bases follow VA through a filter of about 3 us (note "Loop"). One run of the
+bench takes 167 s at tt, code 0 on an idle core (``signoff sim signoff/anira.toml powerdown --corner
+tt --at code=0 -j 1`` on commit c6f7599), against 109 s on commit de1ea21, which stands open in the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -77,43 +79,36 @@ beside it.
      - VREF, PD / VDDD absent
      - Wake after 1 us, 100 us, 300 us
      - Wake after the ramp, VDDD late
-     - Run time
    * - tt, 0
      - 3.73 / 3.35 nA
-     - 20.8 / 0.243 uV
-     - 20.9, 25.4, 25.7 us
-     - 28.3, 29.0 us
-     - 107 s
+     - 20.8 / 0.248 uV
+     - 31.3, 37.9, 38.2 us
+     - 40.8, 41.5 us
    * - tt, 63
      - 3.73 / 3.35 nA
-     - 20.8 / 0.243 uV
-     - 19.5, 25.2, 25.5 us
-     - 28.1, 28.8 us
-     - 117 s
+     - 20.7 / 0.248 uV
+     - 31.6, 39.4, 39.5 us
+     - 42.2, 42.8 us
    * - slow, 0
      - 2.86 / 2.66 nA
-     - 13.4 / 0.004 uV
-     - 25.5, 29.4, 29.7 us
-     - 34.1, 35.0 us
-     - 156 s
+     - 13.4 / 0.029 uV
+     - 43.1, 52.4, 52.9 us
+     - 57.4, 58.3 us
    * - slow, 63
      - 2.86 / 2.66 nA
-     - 13.4 / 0.004 uV
-     - 23.5, 29.4, 29.7 us
-     - 34.1, 34.9 us
-     - 148 s
+     - 13.2 / 0.029 uV
+     - 44.2, 55.1, 55.6 us
+     - 60.3, 61.1 us
    * - fast, 0
-     - 28.20 / 21.92 nA
-     - 38.5 / 40.4 uV
-     - 19.4, 26.2, 26.4 us
-     - 26.9, 27.4 us
-     - 103 s
+     - 28.53 / 21.92 nA
+     - 38.5 / 40.380 uV
+     - 23.2, 29.3, 29.5 us
+     - 29.0, 29.6 us
    * - fast, 63
-     - 28.87 / 21.92 nA
-     - 38.4 / 40.4 uV
-     - 18.5, 25.9, 26.1 us
-     - 26.7, 27.2 us
-     - 116 s
+     - 29.20 / 21.92 nA
+     - 38.5 / 40.380 uV
+     - 22.8, 29.7, 29.8 us
+     - 29.3, 29.9 us
 
 The current at fast is recorded only. The project's row holds it to 10 nA at tt.
 

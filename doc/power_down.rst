@@ -68,8 +68,8 @@ These are from the sign-off run of the clean-clone CI on commit 6f5b551, with th
 the other blocks as schematics. The wakes are longer than on commit 7c82c71 (20.9 to 35.0 us),
 because the bias copy's bases follow VA through a filter of about 3 us (note "Loop"). One run of the
 bench takes 167 s at tt, code 0 on an idle core (``signoff sim signoff/anira.toml powerdown --corner
-tt --at code=0 -j 1`` on commit c6f7599), against 109 s on commit de1ea21, which stands open in the
-pending list.
+tt --at code=0 -j 1`` on commit c6f7599), against 109 s on commit de1ea21. That is over the two
+minutes that CI's time was planned on, and it stands open in the pending list.
 
 .. list-table::
    :header-rows: 1

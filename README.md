@@ -83,18 +83,18 @@ ramp. `benches/powerdown.sp` runs five short transients, each from its own start
 for 1 us, 100 us and 300 us from the settled reference, PD held through the 10 us VDDA ramp, and
 VDDD held at 0 V through the ramp and raised at 150 us with PD low. The current and VREF are read at
 the end of the 300 us power-down and with VDDD absent, and the wake is the worst of the five (note
-"Power-down" under `doc/`). `signoff sim signoff/anira.toml powerdown --corner tt -j 1` on commit
-220a9c4 ran its three tt points in series in 5.5 minutes on an otherwise idle machine, about 110 s a
-run, and in the CI run below each tt run took 121 to 130 s with every core busy. The figures are
-from the spec check of `signoff run signoff/anira.toml` in a clean clone of commit 9363382.
+"Power-down" under `doc/`). `signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1`
+on commit c6f7599 took 167 s on an otherwise idle machine, over the two minutes that CI's time was
+planned on, which stands in `signoff/pending`. The figures are from the spec check of `signoff run
+signoff/anira.toml` in a clean clone of commit 6f5b551.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| VDDA current, PD high | 3.73 nA | 2.86 nA | 28.2 to 28.9 nA | 10 nA at tt |
+| VDDA current, PD high | 3.73 nA | 2.86 nA | 28.5 to 29.2 nA | 10 nA at tt |
 | VDDA current, VDDD absent | 3.35 nA | 2.66 nA | 21.9 nA | 10 nA at tt |
 | VREF in power-down, codes 0 and 63 | 0.021 mV | 0.013 mV | 0.040 mV | 10 mV |
-| wake to 0.1 % after PD, codes 0 and 63 | 28.3 us | 34.2 us | 26.9 us | 100 us |
-| wake to 0.1 % after VDDD arrives, codes 0 and 63 | 29.0 us | 35.0 us | 27.4 us | 100 us |
+| wake to 0.1 % after PD, codes 0 and 63 | 42.2 us | 60.3 us | 29.8 us | 100 us |
+| wake to 0.1 % after VDDD arrives, codes 0 and 63 | 42.8 us | 61.1 us | 29.9 us | 100 us |
 
 The current includes the 1 Tohm shunt that the configuration's options put on every node. When VDDD
 goes away while the reference runs, the detector powers the macro down at 0.34 to 0.57 V of VDDD,

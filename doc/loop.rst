@@ -142,23 +142,25 @@ Costs
 -----
 
 The bias copy follows VA through the filter's time constant, about 3 us at tt, and the amplifier's
-folding nodes lose headroom while the copy is low at slow. Every row holds, but three figures moved
-(``signoff sim`` on commit 9f25a2b, the start-up on fc876fe, whose netlists are the same, codes 0
-and 63):
+folding nodes lose headroom while the copy is low at slow. Every row holds, but five figures moved
+(the sign-off runs of the clean-clone CI on commits 9363382 and 6f5b551, each row at its own corners
+and codes):
 
 =============================  ==================  ==================  ========
-Figure                         Before (commit      Now                 Limit
-                               9363382, CI)
+Figure                         Before (commit      Now (commit         Limit
+                               9363382)            6f5b551)
 =============================  ==================  ==================  ========
 start-up to 0.1 %              41.8 us             68.6 us             100 us
 recovery after the 10 pF dip   15.7 us             28.9 us             35 us
-output noise, 10 Hz to 100     88.3 uV             127.6 uV            150 uV
+wake after PD                  35.0 us             61.1 us             100 us
+drift after trim               9.6 ppm/C           15.1 ppm/C          40 ppm/C
+output noise, 10 Hz to 100     88.3 uV             96.7 uV             150 uV
 kHz
 =============================  ==================  ==================  ========
 
 The recovery is worst at slow and code 0, where the dip pulls VA down for a few microseconds, the
 filter lets the copy's bases follow part of the way, and the copy then returns with the filter's
 time constant. Without the filter the same run took 15.2 us, and with 1.3 Mohm 34.5 us (scratch
-copies of commit 9f25a2b). The noise has not been split by source yet. A quieter bias that does not
-slow the large-signal response is the next step for the loop.
+copies of commit 9f25a2b). The rise of the drift and of the noise has not been split by source yet.
+A quieter bias that does not slow the large-signal response is the next step for the loop.
 

@@ -106,7 +106,7 @@ no PD pin yet.
 ## Results
 
 Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF OPEN) and `signoff run
-signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit 9363382,
+signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit 6f5b551,
 tabled from their runs by `scripts/results.py`. In every transistor row the core is its extracted
 layout, and the other blocks are schematics with estimated wire loads. The model's row holds the
 Verilog-A model against the same netlists, the testbench rows simulate the register's RTL, and the
@@ -116,22 +116,22 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 
 | Figure | Limit | Typical | Worst | Where | Core | Status |
 |---|---|---|---|---|---|---|
-| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | 0.9366 | 0.9366 | tt | extracted | met |
-| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.635 | -1.707 | slow sample 5 | extracted | met |
-| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | 0.9366 | 0.9366 | tt | extracted | met |
-| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | 0.9366 | 7.3852 | slow | extracted | met |
-| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 9.436 | 9.637 | slow | extracted | met |
-| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 13.48 | 13.483 | tt sample 6 | extracted | met (stretch) |
-| PSRR at DC | at least 55 dB | 100.4 | 83.907 | fast code=63 | extracted | met |
-| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 0.5051 | 0.96555 | fast code=63 | extracted | met |
-| supply current, from a transient | at most 40 uA | 21.75 | 21.745 | tt | extracted | met |
-| loop phase margin into 10 pF | at least 50 deg | 74.35 | 65.99 | fast code=0 | extracted | met |
-| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 35.38 | 41.778 | slow code=0 | extracted | met |
-| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9301 | 0.88453 | fast code=0 | extracted | met |
-| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9588 | 0.97802 | slow code=63 | extracted | met |
-| error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.15837 | tt, sigma of 30 samples | extracted | met |
-| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 77.99 | 88.299 | fast | extracted | met (stretch) |
-| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.0621 | 0.0991 | fast | model against extracted | met |
+| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | -0.0772 | -1.3691 | slow | extracted | met |
+| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.681 | -1.8175 | slow sample 13 | extracted | met |
+| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | -0.0772 | -0.0772 | tt | extracted | met |
+| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | -0.0772 | 5.6215 | slow | extracted | met |
+| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 10.83 | 15.07 | slow | extracted | met |
+| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 16.05 | 16.047 | tt sample 7 | extracted | met (stretch) |
+| PSRR at DC | at least 55 dB | 99.51 | 83.173 | fast code=63 | extracted | met |
+| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 1.019 | 1.5499 | fast code=63 | extracted | met |
+| supply current, from a transient | at most 40 uA | 21.05 | 21.048 | tt | extracted | met |
+| loop phase margin into 10 pF | at least 50 deg | 61.38 | 56.05 | fast code=63 | extracted | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 49.76 | 68.637 | slow code=63 | extracted | met |
+| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9294 | 0.88373 | fast code=0 | extracted | met |
+| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9869 | 1.0012 | slow code=63 | extracted | met |
+| error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.15899 | tt, sigma of 30 samples | extracted | met |
+| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 86.45 | 96.739 | fast | extracted | met (stretch) |
+| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1538 | 0.172 | slow | model against extracted | met |
 | self-checking bench failures | at most 0  | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset | at most 0  | 0 | 0 | tt | RTL | met |
 | routing violations of the trim logic | at most 0  | 0 | 0 | tt | routed gates | met |
@@ -140,26 +140,26 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | hold slack at the slow corner, 5 % derate | at least 0 ns | 0.5677 | 0.5677 | tt | routed gates | met |
 | hold slack at the fast corner, 5 % derate | at least 0 ns | 0.1387 | 0.1387 | tt | routed gates | met |
 | spread of the end values of the three start-up runs, so that no run may end on a wrong level | at most 0.1 % | 0 | 0 | tt code=0 | extracted | met |
-| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.0002366 | 0.00051811 | fast | extracted | met |
-| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.00021671 | slow vdd=3.6 | extracted | met |
-| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 13.51 | 15.658 | slow code=0 | extracted | met |
-| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 91.765 | fast code=63 vdd=2.7 | extracted | met |
-| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 90.608 | fast code=63 vdd=2.7 sample 12 | extracted | met |
-| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 3.16 | 4.0957 | slow code=0 | extracted | met |
-| crossover of the return ratio into 10 pF | at least 200 kHz | 343.6 | 291.32 | slow code=63 | extracted | met |
-| crossover of the return ratio into 10 pF, every mismatch sample | at least 200 kHz |  | 280.06 | slow code=63 sample 17 | extracted | met |
-| loop phase margin into 10 pF, every mismatch sample | at least 50 deg |  | 64.286 | fast code=0 sample 10 | extracted | met |
-| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 8.777 | 9.6266 | fast code=0 | extracted | met |
-| VDDA current after 300 us with PD high, and after the VDDA ramp with VDDD held at 0 V, the larger of the two, from transients | at most 10 nA | 3.731 | 3.7313 | tt | extracted | met |
-| largest VREF in power-down, with PD high and with VDDD absent | at most 10 mV | 0.02082 | 0.040383 | fast code=0 | extracted | met |
-| time until VREF stays within 0.1 % of its running value, after PD of 1 us, 100 us and 300 us, after PD held through the VDDA ramp, and after VDDD arrives late with PD low; the specification's start-up limit | at most 100 us | 28.97 | 34.959 | slow code=63 | extracted | met |
-| error amplifier input offset, sigma over 100 mismatch samples | at most 0.25 mV |  | 0.15883 | tt, sigma of 100 samples | extracted | met |
-| magnitude of the return ratio at 10 mHz | at least 90 dB | 124.1 | 110.04 | fast code=0 | extracted | met |
-| least PSRR from 10 kHz to 5 MHz into 10 pF, the band of the CPU's switching and a buck converter | at least 30 dB | 29.5 | 27.556 | fast code=0 | extracted | missed |
-| least PSRR from 10 kHz to 5 MHz into 10 pF at ff, 125 C and VDDA 2.7 V | at least 30 dB |  | 26.004 | fast code=63 vdd=2.7 | extracted | missed |
-| attenuation of the return ratio where its phase first reaches -180 deg above the crossover, or at the end of the sweep | at least 15 dB | 11.6 | 10.092 | fast code=0 | extracted | missed |
-| change of the phase margin when vpb is held to VDDA by 1 uF in the loop bench's copy of the top | at most 5 deg | 20.47 | 22.063 | slow code=63 | extracted | missed |
-| PSRR at DC, on the extracted core | at least 55 dB | 100.4 | 83.907 | fast code=63 | extracted | met |
+| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.0007917 | 0.0009815 | fast | extracted | met |
+| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.00034083 | slow vdd=3.6 | extracted | met |
+| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 19.68 | 28.864 | slow code=0 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 85.086 | fast code=63 vdd=2.7 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 84.834 | fast code=63 vdd=2.7 sample 15 | extracted | met |
+| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 2.263 | 2.908 | slow code=63 | extracted | met |
+| crossover of the return ratio into 10 pF | at least 200 kHz | 280 | 242.67 | slow code=63 | extracted | met |
+| crossover of the return ratio into 10 pF, every mismatch sample | at least 200 kHz |  | 229.66 | slow code=63 sample 17 | extracted | met |
+| loop phase margin into 10 pF, every mismatch sample | at least 50 deg |  | 55.828 | fast code=63 sample 11 | extracted | met |
+| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 9.7 | 10.687 | fast code=0 | extracted | met |
+| VDDA current after 300 us with PD high, and after the VDDA ramp with VDDD held at 0 V, the larger of the two, from transients | at most 10 nA | 3.73 | 3.7302 | tt | extracted | met |
+| largest VREF in power-down, with PD high and with VDDD absent | at most 10 mV | 0.02079 | 0.04038 | fast code=0 | extracted | met |
+| time until VREF stays within 0.1 % of its running value, after PD of 1 us, 100 us and 300 us, after PD held through the VDDA ramp, and after VDDD arrives late with PD low; the specification's start-up limit | at most 100 us | 42.84 | 61.114 | slow code=63 | extracted | met |
+| error amplifier input offset, sigma over 100 mismatch samples | at most 0.25 mV |  | 0.15937 | tt, sigma of 100 samples | extracted | met |
+| magnitude of the return ratio at 10 mHz | at least 90 dB | 124 | 110.31 | fast code=0 | extracted | met |
+| least PSRR from 10 kHz to 5 MHz into 10 pF, the band of the CPU's switching and a buck converter | at least 30 dB | 24.97 | 24.204 | fast code=63 | extracted | missed |
+| least PSRR from 10 kHz to 5 MHz into 10 pF at ff, 125 C and VDDA 2.7 V | at least 30 dB |  | 22.876 | fast code=63 vdd=2.7 | extracted | missed |
+| attenuation of the return ratio where its phase first reaches -180 deg above the crossover, or at the end of the sweep | at least 15 dB | 20.41 | 20.103 | slow code=0 | extracted | met |
+| change of the phase margin when vpb is held to VDDA by 1 uF in the loop bench's copy of the top | at most 5 deg | 2.514 | 4.1851 | fast code=63 | extracted | met |
+| PSRR at DC, on the extracted core | at least 55 dB | 99.51 | 83.173 | fast code=63 | extracted | met |
 
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
 project's own. The last is the drawn core's own configuration, which also passed DRC and LVS. The
@@ -167,8 +167,8 @@ ripple is a square wave of 100 mV peak to peak centred on the supply, with 1 ns 
 
 The models configuration is not signed off. Its verdict is OPEN, because two of the project's rows
 are missed and stand in `signoff/pending`, each with its figure, its analysis and three further
-recorded attempts: the least PSRR from 10 kHz to 5 MHz, PSRR_MID at fast against 30 dB, and
-PSRR_CROSS at fast with 2.7 V.
+recorded attempts: the least PSRR from 10 kHz to 5 MHz, 24.2 dB at fast against 30 dB, and
+22.9 dB at fast with 2.7 V.
 
 The loop is compensated by design (note "Loop" under `doc/`). The bias copy's bases sit on VA
 behind a 54 kHz filter, so holding vpb moves the phase margin by 4.2 deg or less, and the amplifier
@@ -178,7 +178,7 @@ the lead resistor lets the supply move Mout's gate, and a smaller one costs the 
 code 63 (note "Mid-band supply rejection traded for phase margin" under `doc/failures/`). The
 filter also slows the start-up and the recovery after the 10 pF dip, which still meet their
 limits. The power-down bench has no case yet in which VDDD falls while the reference runs, and one
-run of the bench takes PD_TIME at tt on an idle core, against the two minutes that CI's time was
+run of the bench takes 167 s at tt on an idle core, against the two minutes that CI's time was
 planned on. Both stand in `signoff/pending` (see Power-down).
 
 The same run's fault check caught all six planted faults: a start-up that never pulls VG
@@ -190,8 +190,8 @@ The amplifier's operating point at every corner and crossing, with each device's
 saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 112 mV
 (M8c at fast).
 
-The whole of `.ci/run` on a clean clone of commit 9363382, with an empty HOME, took 38 minutes on
-this 8-core machine on 2026-12-26: 24 minutes in the models configuration's spec check, 13 in its
+The whole of `.ci/run` on a clean clone of commit 6f5b551, with an empty HOME, took 40 minutes on
+this 8-core machine on 2026-12-26: 27 minutes in the models configuration's spec check, 13 in its
 fault check and under a minute for the drawn core's configuration.
 
 ## Trim
@@ -253,7 +253,7 @@ stock final report gives the worst slack over both corners, so a hook at the end
 on the extracted parasitics and with the derate. The script takes those, checks that the worst of
 them equals the stock report's figure, and takes the router's violation count from its metrics.
 The figures below are from the `flow` and `logic` benches of the sign-off run named under
-Results (commit 9363382). The routed register holds 52 cells (894 um2), of which 35 are buffers
+Results (commit 6f5b551). The routed register holds 52 cells (894 um2), of which 35 are buffers
 that repair hold against the 0.1 ns minimum input delay.
 
 | Figure | Limit | Result |
@@ -277,15 +277,15 @@ edges. Reset is released at 2 us, and single clock edges at 10 to 60 us write co
 must leave the code alone. Codes 25, 42 and 20 give each trim line its own pattern, so that swapped
 lines show. VREF is read against the selected tap 0.1 us before each write and at the end. The
 figures are from the trim_write and trim_write_crossing rows of the sign-off run named under
-Results (commit 9363382), with the extracted core and the other blocks as schematics. The limit is
+Results (commit 6f5b551), with the extracted core and the other blocks as schematics. The limit is
 1 mV.
 
 | Corner | VDDA | VREF less the selected tap, worst of the seven reads |
 |---|---|---|
-| tt | 3.3 V | 0.00024 mV |
-| slow | 2.7 V | 0.00035 mV |
-| slow | 3.6 V | 0.00022 mV |
-| fast | 3.6 V | 0.00052 mV |
+| tt | 3.3 V | 0.00079 mV |
+| slow | 2.7 V | 0.00061 mV |
+| slow | 3.6 V | 0.00034 mV |
+| fast | 3.6 V | 0.00098 mV |
 
 ## Layout
 
@@ -338,13 +338,13 @@ No level of VREF or slope of its PTAT term is fitted from the whole reference. T
 the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
 model at the same code, and prints the largest difference as `model.error_mv`, which the
 specification's model_agreement row holds to 1 mV. The model bench of the sign-off run
-named under Results (commit 9363382) printed these figures on the extracted core:
+named under Results (commit 6f5b551) printed these figures on the extracted core:
 
 | Corner | `model.error_mv` | `model.psrr_error_db` | `model.psrr_error32_db` |
 |--------|------------------|-----------------------|-------------------------|
-| tt     | 0.0621           | 2.397                 | 1.963                   |
-| slow   | 0.0468           | 1.391                 | 1.977                   |
-| fast   | 0.0991           | 2.835                 | 2.491                   |
+| tt     | 0.1538           | 1.264                 | 1.060                   |
+| slow   | 0.1720           | 0.929                 | 0.498                   |
+| fast   | 0.1549           | 1.726                 | 1.575                   |
 
 The planted fault `tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the
 layout alike, which LVS still matches and the bench must catch. Applied to a scratch copy of commit 813aa25 and

@@ -45,8 +45,8 @@ Cload VREF 0 10p
 save v(VREF) i(Vsupply)
 
 * 1 US PULSE
-* A 0.2 us step ceiling in every run but the last: with 0.5 us and 1 us the solver stopped now and then with
-* "Timestep too small" on the core's npn13G2 while the core came up. Every run from the operating
+* A 0.2 us step ceiling in every run but the last: with 0.5 us and 1 us the solver stopped now
+* and then with "Timestep too small" on the core's npn13G2 while the core came up. Every run from the operating
 * point is checked to start settled, so that a failed operating point cannot pass for the running
 * reference.
 tran 0.2u 103u 0 0.2u

@@ -20,8 +20,8 @@ XQb5 cx vr ve vssa npn13G2 selft=0
 * third of VB's share of VTOP, and Rb with Cb puts a pole near 54 kHz, under a quarter of the
 * slowest crossover (note "Loop"). A longer Rb quiets the loop further but slows the start-up,
 * because the bias follows VA with this time constant (99 us at slow with 1.3 Mohm). The bases'
-* 6 nA drops about 4 mV across Rb at tt, which lowers the copy by about 5 %.
-* A filter on vpb itself lost the operating point (note "Operating point lost behind the vpb filter").
+* 6 nA drops about 4 mV across Rb at tt, which lowers the copy by about 5 %. A filter on vpb
+* itself lost the operating point (note "Operating point lost behind the vpb filter").
 XRb va vr vssa rhigh w=0.5u l=240u  $ 0.65 Mohm
 XCb vr vssa cap_cmim w=55u l=55u  $ 4.5 pF
 XRe0 ve rm vssa rppd w=2u l=53u

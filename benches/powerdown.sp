@@ -46,9 +46,9 @@ save v(VREF) i(Vsupply)
 
 * 1 US PULSE
 * A 0.2 us step ceiling in every run but the last: with 0.5 us and 1 us the solver stopped now
-* and then with "Timestep too small" on the core's npn13G2 while the core came up. Every run from the operating
-* point is checked to start settled, so that a failed operating point cannot pass for the running
-* reference.
+* and then with "Timestep too small" on the core's npn13G2 while the core came up. Every run from
+* the operating point is checked to start settled, so that a failed operating point cannot pass
+* for the running reference.
 tran 0.2u 103u 0 0.2u
 meas tran vref_start find v(VREF) at=0
 meas tran vref_before find v(VREF) at=2u

@@ -384,8 +384,9 @@ figures of the fixes for the loop are from ``signoff sim signoff/anira.toml loop
      - PD's shifter rests high, so the macro stays powered down until VDDD is up and PD is driven
        low. With VDDD held at 0 V through the ramp, VDDA draws 3.35 nA at tt and VREF sits within
        0.3 uV of VSSA, and the wake after VDDD arrives is 42.8 us at tt and 61.1 us at slow in the
-       CI run on commit 6f5b551 (note "Power-down"). The case of VDDD falling while the reference runs is not in the bench,
-       because ngspice stalls at the detector's switch-over, and stands in the pending list.
+       CI run on commit 6f5b551 (note "Power-down"). The case of VDDD falling while the reference
+       runs is not in the bench, because ngspice stalls at the detector's switch-over, and stands
+       in the pending list.
      - ``pd_current``, ``pd_vref`` and ``wake`` with the VDDD-absent case; ``vddd_late`` in the
        crossings
    * - The power-down bench ran 1.2 ms on a 20 ns step ceiling, 8 minutes at tt and 20 at fast, and

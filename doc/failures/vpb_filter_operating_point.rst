@@ -44,11 +44,20 @@ f2af44b, ``signoff sim signoff/anira.toml loop --corner slow,tt --at code=0,63 -
 gmin and source stepping failed as before, and the ramped transient then finished in all four
 runs, with crossovers of 271 to 463 kHz, 64.8 to 91.8 deg of margin and 19.5 to 26.7 dB of gain
 margin. The phase at 10 mHz was 132 to 180 deg, against 0.6 to 4.1 deg on the landed circuit, and
-the run with vpb held found no crossover, so those AC runs could not be used. The same ramp with the 0.45u/200u PMOS of trial 1 (about 16 Mohm by hand,
-and about 70 us with the gates on vpb) gave 49.8 deg at 10 mHz at slow, code 0.
+the run with vpb held found no crossover, so those AC runs could not be used. The same ramp with
+the 0.45u/200u PMOS of trial 1 (about 16 Mohm by hand, and about 70 us with the gates on vpb) gave
+49.8 deg at 10 mHz at slow, code 0.
 
 Cause
 -----
+
+In the first scratch copies of the slow, code 0 run folder (op only), dynamic and true gmin
+stepping and source stepping all failed once vpb hung on 300 kohm or more, and succeeded with an
+ideal 10 kohm. These also failed at slow: an ideal 1 Mohm, PMOS resistors of 0.45u/50u, 1u/40u and
+2u/20u, an NMOS resistor with its gate on VDDA, nodesets on every amplifier and bias node taken from
+the landed solution, itl1 of 1000, gminfactor of 2 and 3, gmin of 1e-10 and 1e-11, gminsteps=0,
+two back-to-back PMOS diodes across the resistor, and Mn and Mkf moved onto vpr. Only rshunt=1e10
+converged, which by hand draws 0.36 nA from every node held at VDDA in power-down.
 
 The filter itself was sound. The fault lay in how ngspice reached the operating point and what it
 did when it failed. In scratch copies of the slow, code 0 loop run folder (op only, commit de1ea21
@@ -66,13 +75,15 @@ with the trial's vpb filter, an ideal resistor in place of the rhigh), these hel
   loop bench gave a phase of 4.1 deg at 10 mHz and 125.0 dB after a DC operating point, and
   174.9 deg and 126.8 dB after a 300 us transient operating point (``optran 0 0 0 100n 300u 0``).
   The 130 to 180 deg of the fourth trial came from this, not from an unsettled filter.
-- ``gminsteps=100``, ``srcsteps=100`` and KLU did not help.
+- ``gminsteps=100``, ``srcsteps=100`` and KLU did not help, and neither did ``selft=0`` on the
+  extracted core's npn13G2 lines, although the log's "temperature limiting function received NaN"
+  points at their self-heating (note "Operating point lost on the extracted core's self-heating").
 
 Fix
 ---
 
-The filter moved to the bias copy's bases, which now sit on VA through 1.3 Mohm of rhigh with
+The filter moved to the bias copy's bases, which now sit on VA through 0.65 Mohm of rhigh with
 4.5 pF of cap_cmim to VSSA (note "Loop"). That node carries the bases' current and stays within
-about 8 mV of VA, and dynamic gmin stepping reached the operating point at every corner and code of
-the loop, psrr and the other benches. The phase at 10 mHz, which the loop bench already prints,
+about 4 mV of VA, and dynamic gmin stepping reached the operating point at every corner, code and
+mismatch sample of the sign-off run on commit 6f5b551. The phase at 10 mHz, which the loop bench already prints,
 flags a run whose operating point came from the transient fallback.

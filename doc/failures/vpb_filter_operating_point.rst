@@ -84,6 +84,6 @@ Fix
 
 The filter moved to the bias copy's bases, which now sit on VA through 0.65 Mohm of rhigh with
 4.5 pF of cap_cmim to VSSA (note "Loop"). That node carries the bases' current and stays within
-about 4 mV of VA, and dynamic gmin stepping reached the operating point at every corner, code and
-mismatch sample of the sign-off run on commit 6f5b551. The phase at 10 mHz, which the loop bench already prints,
+about 4 mV of VA. No run of the sign-off on commit 6f5b551 logged a failed gmin stepping or fell
+back on the transient operating point, at any corner, code or mismatch sample. The phase at 10 mHz, which the loop bench already prints,
 flags a run whose operating point came from the transient fallback.

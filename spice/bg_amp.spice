@@ -2,7 +2,7 @@
 
 * OFFSET BUDGET
 * Input-referred sigma from the kit's threshold mismatch (hv PMOS 4.5 mV um, hv NMOS 7 mV um) and
-* the gm at tt in the note "Amplifier operating point": pair 0.13, mirror 0.10, top sources 0.05,
+* the gm at tt in the note "Amplifier operating point": pair 0.13, mirror 0.09, top sources 0.05,
 * mobility mismatch and cascodes 0.02, 0.17 mV in all. signoff sim signoff/anira.toml offset
 * --corner tt --samples 100 on the extracted core gave 0.16 mV.
 
@@ -28,7 +28,7 @@ XM2g f1 inn tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=1
 XM2h f1 inn tail tail sg13_hv_pmos w=50u l=6u ng=1 as=17p ad=17p ps=100.68u pd=100.68u
 
 * TOP SOURCES
-* 400 um2 at 0.95 uA, gm 6.5 uS: 0.32 mV x 6.5 / 41 = 0.05 mV at the input
+* 400 um2 at 0.90 uA, gm 6.4 uS: 0.32 mV x 6.4 / 43 = 0.05 mV at the input
 XM7 s7 vpb vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM8 s8 vpb vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * The cascodes hold both sources near 0.4 V source-drain. Uncascoded, M7 followed VDDA while M8 sat
@@ -48,7 +48,7 @@ XM6 m6d vnc f2 vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=
 XM6b vg s7 m6d vssa sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * MIRROR
-* 16u/60u, 960 um2, gm 12.4 uS at 2.9 uA: 0.32 mV x 12.4 / 41 = 0.10 mV at the input.
+* 16u/60u, 960 um2, gm 12.5 uS at 3.0 uA: 0.32 mV x 12.5 / 43 = 0.09 mV at the input.
 * The gate sits on the cascode drain d1, so the mirror carries whatever the top sources give.
 * 5.9 pF of gate against 1/gm3 puts a pole near 340 kHz at tt on half the signal (note "Loop").
 XM3 f1 d1 vssa vssa sg13_hv_nmos w=16u l=60u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u

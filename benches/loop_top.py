@@ -16,9 +16,9 @@ def main():
         if line.startswith("Xcore vtop "):
             line = line.replace("Xcore vtop ", "Xcore vtop_core ", 1)
         if line.startswith("Xamp "):
-            if not line.endswith(" vtop bg_amp"):
+            if not line.endswith(" vtop cs bg_amp"):
                 raise SystemExit(f"unexpected amplifier line: {line}")
-            line = line[:-len(" vtop bg_amp")] + " vtop_amp bg_amp"
+            line = line[:-len(" vtop cs bg_amp")] + " vtop_amp cs bg_amp"
         if re.search(r"\bvtop\b", line):
             raise SystemExit(f"VTOP is used elsewhere in the top: {line}")
         body.append(line)

@@ -41,14 +41,14 @@ Xdut VDDA 0 VDDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF anira
 Cload VREF 0 10p
 
 .control
-* One run takes about 2.8 minutes at tt on an idle core, and up to 5.5 at slow with every core busy.
+* One run took 111 to 143 s at tt on an idle core.
 save v(VREF) i(Vsupply)
 
 * 1 US PULSE
-* A 0.2 us step ceiling in every run but the last: with 0.5 us and 1 us the solver stopped now
-* and then with "Timestep too small" on the core's npn13G2 while the core came up. Every run from
-* the operating point is checked to start settled, so that a failed operating point cannot pass
-* for the running reference.
+* A 0.2 us step ceiling in every run but the one with VDDD absent: with 0.5 us and 1 us the solver
+* stopped now and then with "Timestep too small" on the core's npn13G2 while the core came up. Each
+* run from the running operating point is checked to start settled, so that a failed operating
+* point cannot pass for the running reference.
 tran 0.2u 103u 0 0.2u
 meas tran vref_start find v(VREF) at=0
 meas tran vref_before find v(VREF) at=2u
@@ -73,58 +73,56 @@ let wake2 = (last2 - 102u) * 1e6
 set drift2 = "$&drift" wake2 = "$&wake2" end2 = "$&end2"
 
 * LONG POWER-DOWN
-* The current is read over the last 100 us of 300 us in power-down, against the 100 us before.
-alterparam pd_fall=302u
+* The operating point with PD high is the end of a power-down of any length, so the run starts
+* there. The current and VREF are read over 20 us, and PD then falls.
+alterparam pd_start=1
+alterparam pd_rise=1u
+alterparam pd_fall=20u
 reset
-tran 0.2u 402u 0 0.2u
-meas tran vref_start find v(VREF) at=0
-meas tran vref_before find v(VREF) at=2u
-let drift = abs(vref_before - vref_start) / vref_before
-meas tran idd_early avg i(Vsupply) from=102u to=202u
-meas tran idd_late avg i(Vsupply) from=202u to=302u
+tran 0.2u 120u 0 0.2u
+meas tran idd_early avg i(Vsupply) from=0 to=10u
+meas tran idd_late avg i(Vsupply) from=10u to=20u
 let vref_distance = abs(v(VREF))
-meas tran vref_down max vref_distance from=102u to=302u
-let deviation = abs(v(VREF) - vref_before) / vref_before
-meas tran last3 when deviation=1e-3 cross=last from=302u to=402u
-meas tran end3 find deviation at=402u
-let wake3 = (last3 - 302u) * 1e6
-set drift3 = "$&drift" wake3 = "$&wake3" end3 = "$&end3"
+meas tran vref_down max vref_distance from=0 to=20u
+let deviation = abs(v(VREF) - $reference) / $reference
+meas tran last3 when deviation=1e-3 cross=last from=20u to=120u
+meas tran end3 find deviation at=120u
+let wake3 = (last3 - 20u) * 1e6
+set wake3 = "$&wake3" end3 = "$&end3"
 set early3 = "$&idd_early" late3 = "$&idd_late" vref3 = "$&vref_down"
 
 * PD HIGH THROUGH THE RAMP
 * This run and the next never ran before, so they are held to the value before the first pulse.
 alterparam full=0
-alterparam pd_start=1
-alterparam pd_rise=1u
-alterparam pd_fall=40u
 reset
-tran 0.2u 140u 0 0.2u
+tran 0.2u 120u 0 0.2u
 let deviation = abs(v(VREF) - $reference) / $reference
-meas tran last4 when deviation=1e-3 cross=last from=40u to=140u
-meas tran end4 find deviation at=140u
-let wake4 = (last4 - 40u) * 1e6
+meas tran last4 when deviation=1e-3 cross=last from=20u to=120u
+meas tran end4 find deviation at=120u
+let wake4 = (last4 - 20u) * 1e6
 set wake4 = "$&wake4" end4 = "$&end4"
 
 * VDDD ABSENT THROUGH THE RAMP
-* PD rests high, so the current and VREF count as power-down figures. VDDD then arrives with PD low.
+* PD rests high, so the current and VREF after the ramp count as power-down figures. VDDD and the
+* trim pins then rise in 1 us at 40 us with PD low.
 alterparam pd_start=0
 alterparam pd_level=0
 alterparam pd_rise=1m
 alterparam pd_fall=2m
 alterparam vddd_start=0
-alterparam vddd_edge=150u
+alterparam vddd_edge=40u
 reset
-* 0.15 us here: on 0.2 us the run stopped at tt, 1.4 us into the ramp, on a core npn13G2 that
-* carries no current and whose extracted instance has its self-heating on.
-tran 0.15u 250u 0 0.15u
-meas tran idd_early avg i(Vsupply) from=50u to=100u
-meas tran idd_late avg i(Vsupply) from=100u to=150u
+* 0.1 us here: on 0.2 us the run stopped at tt, 1.4 us into the ramp, and on 0.15 us at fast, 1.5 us
+* in, on a core npn13G2 that carries no current.
+tran 0.1u 140u 0 0.1u
+meas tran idd_early avg i(Vsupply) from=20u to=30u
+meas tran idd_late avg i(Vsupply) from=30u to=40u
 let vref_distance = abs(v(VREF))
-meas tran vref_down max vref_distance from=50u to=150u
+meas tran vref_down max vref_distance from=10u to=40u
 let deviation = abs(v(VREF) - $reference) / $reference
-meas tran last5 when deviation=1e-3 cross=last from=150u to=250u
-meas tran end5 find deviation at=250u
-let wake5 = (last5 - 150u) * 1e6
+meas tran last5 when deviation=1e-3 cross=last from=40u to=140u
+meas tran end5 find deviation at=140u
+let wake5 = (last5 - 40u) * 1e6
 set wake5 = "$&wake5" end5 = "$&end5"
 set early5 = "$&idd_early" late5 = "$&idd_late" vref5 = "$&vref_down"
 
@@ -145,8 +143,7 @@ compose vrefs values $vref3 $vref5
 let pd_vref_mv = vecmax(vrefs) * 1000
 print pd_vref_mv
 
-* A current that rose by more than 1 % between its two windows is never taken. One still falling is
-* read high, as the long power-down's is by about 9 % a window at tt.
+* A current that rose by more than 1 % between its two windows is never taken.
 let earlies = vector(2)
 let earlies[0] = $early3
 let earlies[1] = $early5
@@ -154,7 +151,7 @@ let lates = vector(2)
 let lates[0] = $late3
 let lates[1] = $late5
 let rises = (earlies - lates) / abs(lates)
-compose drifts values $drift1 $drift2 $drift3
+compose drifts values $drift1 $drift2
 if vecmax(rises) <= 0.01
   let pd_idd_na = -vecmin(lates) * 1e9
   print pd_idd_na

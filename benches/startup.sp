@@ -8,7 +8,7 @@ anira start-up
 .param ramp=10u full=0
 Vsupply supply 0 pwl(0 {full*vdd} {ramp} {vdd})
 Rsupply supply VDDA 10
-.ic v(VDDA)={full*vdd} v(xdut.vg)={full*vdd}
+.ic v(VDDA)={full*vdd} v(xdut.vg)={full*vdd} v(xdut.cs)={full*vdd}
 
 .control
 save v(VREF) v(xdut.va) v(xdut.xcore.vq) v(xdut.xbias.cx)

@@ -16,9 +16,9 @@ Testbench
 ---------
 
 ``benches/powerdown.sp`` runs five short transients, each from its own starting state. A run from
-the operating point starts with PD low, VDDD up and the code on the trim pins, with the hints of
-``benches/nodeset.spice``. A ramp run starts from the operating point at VDDA = 0 V, which is all
-zeros.
+the operating point starts with VDDD up, the code on the trim pins and PD as the table gives it,
+with the hints of ``benches/nodeset.spice``. A ramp run starts from the operating point at VDDA = 0
+V, which is all zeros.
 
 .. list-table::
    :header-rows: 1
@@ -28,38 +28,44 @@ zeros.
      - Stimulus
      - Figures
    * - 1 us pulse
-     - operating point
+     - operating point, PD low
      - PD high from 2 to 3 us
      - ``wake_1us_us``
    * - 100 us pulse
-     - operating point
+     - operating point, PD low
      - PD high from 2 to 102 us
      - ``wake_100us_us``
    * - long power-down
-     - operating point
-     - PD high from 2 to 302 us
-     - ``idd_pd_na`` and ``vref_pd_mv`` from 202 to 302 us, ``wake_long_us``
+     - operating point, PD high
+     - PD falls at 20 us
+     - ``idd_pd_na`` and ``vref_pd_mv`` up to 20 us, ``wake_long_us``
    * - PD through the ramp
      - VDDA ramp of 10 us
-     - PD high until 40 us
+     - PD high until 20 us
      - ``wake_ramp_us``
    * - VDDD late
      - VDDA ramp of 10 us, VDDD at 0 V
-     - VDDD and the trim pins rise in 1 us at 150 us, PD low
-     - ``idd_absent_na`` and ``vref_absent_mv`` from 100 to 150 us, ``wake_vddd_us``
+     - VDDD and the trim pins rise in 1 us at 40 us, PD low
+     - ``idd_absent_na`` and ``vref_absent_mv`` from 10 to 40 us, ``wake_vddd_us``
 
-A wake is the time from PD's fall, or from the start of VDDD's rise, until VREF stays within
-0.1 % of its value before the first pulse. Each wake window is 100 us long. ``wake_us`` is printed
-only if VREF ends every window inside the band, and every run from the operating point starts
-settled and above 0.8 V. A current is the VDDA current averaged over its window, the share of the
-sign-off's rshunt included. It is taken only if it did not rise by more than 1 % against the window
-before, so a current that is still rising never counts. The long power-down's current still falls
-by about 9 % a window, so it is read high. ``pd_idd_na``, ``pd_vref_mv`` and ``wake_us`` are the
-worst of their runs.
+The operating point with PD high is where a power-down of any length ends, so the long power-down
+starts there instead of running 300 us in power-down. A wake is the time from PD's fall, or from
+the start of VDDD's rise, until VREF stays within 0.1 % of its value before the first pulse. Each
+wake window is 100 us long. ``wake_us`` is printed only if VREF ends every window inside the band,
+and the two pulse runs start settled and above 0.8 V. A current is the VDDA current averaged over
+its window (0 to 10 and 10 to 20 us with PD high, 20 to 30 and 30 to 40 us with VDDD absent), the
+share of the sign-off's rshunt included. It is taken only if it did not rise by more than 1 %
+against the window before, so a current that is still rising never counts. With VDDD absent the
+current still falls by about 5 % a window at tt, so it is read high. ``pd_idd_na``, ``pd_vref_mv``
+and ``wake_us`` are the worst of their runs.
 
-Every run has a 0.2 us step ceiling but the VDDA ramp with VDDD absent, which has 0.15 us (note
-"Solver stall in the short power-down runs"). The old bench ran 1.2 ms on a 20 ns ceiling and took
-7 minutes at tt, code 0 (same command on commit e3b89d6).
+The run with VDDD absent has a 0.1 us step ceiling and every other run 0.2 us (note "Solver stall
+in the short power-down runs"). One run of the bench took 111 s at tt, code 0 on an idle core
+(``signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1`` on the working copy of
+this change), and 143 s in one earlier run of the same command on the same circuit, against 167 s
+for the bench before it on commit c6f7599. The bench before ran 300 us in power-down and the
+VDDD-absent ramp for 250 us, and the kick chattered in every wake (note "Start-up kick chattering
+on VG").
 
 Results
 -------

@@ -55,8 +55,8 @@ LINES = [
     Line("Supply current", "tt only", "uA", ("row", "supply_current")),
     Line("Supply current in power-down", "tt only, PD high or VDDD absent", "nA", ("row", "pd_current"), digits=2),
     Line("VREF in power-down", "PD high or VDDD absent, codes 0 and 63", "mV", ("row", "pd_vref"), digits=3),
-    Line("Wake from power-down to 0.1 %", "PD of 1 us, 100 us and 300 us, PD held through the VDDA ramp, and VDDD "
-         "arriving late, codes 0 and 63", "us", ("row", "wake")),
+    Line("Wake from power-down to 0.1 %", "PD of 1 us, 100 us and any length, PD held through the VDDA ramp, "
+         "and VDDD arriving late, codes 0 and 63", "us", ("row", "wake")),
     Line("Least PSRR, 10 kHz to 5 MHz", "codes 0 and 63", "dB", ("row", "psrr_midband"), worst="low"),
     Line("Least PSRR, 10 kHz to 5 MHz, fast process at low VDDA", "ff, bcs passives, 125 C, 2.7 V, codes 0 and 63",
          "dB", ("row", "psrr_midband_crossing"), worst="low"),

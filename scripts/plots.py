@@ -75,7 +75,7 @@ def startup(corner, code, run, folder):
     netlist, _ = blocks(folder, run)
     # same step ceiling as the sign-off start-up bench, which stalls near VDDA = 0.85 V without it
     body = "\n".join(["Vsupply supply 0 pwl(0 0 10u {vdd})", "Rsupply supply VDDA 10",
-                      ".ic v(VDDA)=0 v(xdut.vg)=0",
+                      ".ic v(VDDA)=0 v(xdut.vg)=0 v(xdut.cs)=0",
                       ".control", "save v(VDDA) v(VREF)", "tran 0.1u 80u 0 20n uic",
                       "linearize", "wrdata startup.txt v(VDDA) v(VREF)", ".endc"])
     simulate(deck("anira start-up from a 10 us ramp", header, netlist, code, body), folder, "startup")

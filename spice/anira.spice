@@ -18,9 +18,9 @@ Xcore vtop va vb
 + VSSA bg_core
 * VB takes about 0.13 of a VTOP change and VA about 0.05, so VB goes to the inverting input and
 * the bias copy's bases sit on VA
-Xamp VDDA VSSA va vb tail vpb vpc vnc vg vtop bg_amp
+Xamp VDDA VSSA va vb tail vpb vpc vnc vg vtop cs bg_amp
 Xbias VDDA VSSA va tail vpb vpc vnc pd_a pdb_a bg_bias
-Xstart VDDA VSSA vg pd_a pdb_a bg_startup
+Xstart VDDA VSSA vg cs pd_a pdb_a bg_startup
 
 * VDDD INPUTS
 * bit 5 rests high and the others low, so the switches close code 32 while VDDD is absent
@@ -111,4 +111,5 @@ Cw_vpb vpb VSSA 10f
 Cw_vpc vpc VSSA 10f
 Cw_vnc vnc VSSA 10f
 Cw_vg vg VSSA 15f
+Cw_cs cs VSSA 10f
 .ends anira

@@ -1,4 +1,4 @@
-.subckt bg_amp vdda vssa inp inn tail vpb vpc vnc vg vtop
+.subckt bg_amp vdda vssa inp inn tail vpb vpc vnc vg vtop cs
 
 * OFFSET BUDGET
 * Input-referred sigma from the kit's threshold mismatch (hv PMOS 4.5 mV um, hv NMOS 7 mV um) and

@@ -157,3 +157,28 @@ stall in place, which showed that the tt stall was in the last run. With 0.15 us
 ramp and 0.2 us elsewhere, all six corner and code pairs finished in scratch copies, and the deck
 now does that. The stall still moves with any change of the circuit, so every change to the
 macro must rerun this bench at every corner.
+
+With the kick moved to Cs (note "Start-up kick chattering on VG") the VDDD-absent ramp on 0.15 us
+stopped at fast, codes 0 and 63, 1.47 us into the ramp on ``xdut.xcore.x123``, also with
+``selft=0`` added to the extraction in a scratch copy. On 0.1, 0.05 and 0.02 us that copy finished,
+and the run now has 0.1 us. We ran the standby drop again in scratch copies of the six run folders
+(PD low from the operating point, VDDD falling between 2 and 3 us, 213 us long), at each of five
+ceilings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ceiling
+     - Pairs stopped (of tt, slow, fast at codes 0 and 63)
+   * - 0.1 us
+     - tt 63, slow 63, fast 0
+   * - 0.15 us
+     - tt 0, tt 63
+   * - 0.2 us
+     - tt 0, tt 63, slow 63
+   * - 0.25 us
+     - tt 63, slow 0, slow 63, fast 63
+   * - 0.3 us
+     - tt 0, slow 63
+
+No ceiling finished all six, so the standby case stays out of the bench.

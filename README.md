@@ -31,9 +31,9 @@ characteristics over the corners, error before and after trim, and area.
    ┌──────────────┬──────────────────┐
    │              │                  │
  bg_startup     bg_bias            bg_amp
- pulls VG low   copies the Q2      PMOS pair, cascoded top sources,
- until Mout     branch's current   folded cascode, Cs + Rs from VG
- conducts;      into the tail,     to VDDA
+ pulls Cs, so   copies the Q2      PMOS pair, cascoded top sources,
+ VG, low until  branch's current   folded cascode, Cs + Rs from VG
+ Mout conducts; into the tail,     to VDDA
  pulls VG up    vpb, vpc and vnc;  Mout ─────────────────────► VTOP
  in PD          vpb up in PD         ▲ VA          ▲ VB         │
    │              ▲ VA               │             │            │
@@ -78,8 +78,8 @@ while VDDD is present. PD's shifter rests high while VDDD is absent, so the macr
 until VDDD is up and PD is driven low. The converter that VREF serves runs on VDDD, so nothing
 needs the reference before then.
 
-When PD falls, the kick pulls VG down at once and the reference starts as it does from a supply
-ramp. `benches/powerdown.sp` runs five short transients, each from its own starting state: PD high
+When PD falls, the kick pulls VG down through Cs at once and the reference starts as it does from a
+supply ramp. `benches/powerdown.sp` runs five short transients, each from its own starting state: PD high
 for 1 us, 100 us and 300 us from the settled reference, PD held through the 10 us VDDA ramp, and
 VDDD held at 0 V through the ramp and raised at 150 us with PD low. The current and VREF are read at
 the end of the 300 us power-down and with VDDD absent, and the wake is the worst of the five (note

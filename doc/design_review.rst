@@ -382,21 +382,22 @@ figures of the fixes for the loop are from ``signoff sim signoff/anira.toml loop
        core supply kept the reference running at 22 uA.
      - product weakness
      - PD's shifter rests high, so the macro stays powered down until VDDD is up and PD is driven
-       low. With VDDD held at 0 V through the ramp, VDDA draws 3.35 nA at tt and VREF sits within
-       0.3 uV of VSSA, and the wake after VDDD arrives is 42.8 us at tt and 61.1 us at slow in the
-       CI run on commit 6f5b551 (note "Power-down"). The case of VDDD falling while the reference
-       runs is not in the bench, because ngspice stalls at the detector's switch-over, and stands
-       in the pending list.
+       low. With VDDD held at 0 V through the ramp, VDDA draws 3.56 nA at tt 20 to 30 us after the
+       ramp and VREF is at most 0.40 mV from its end, and the wake after VDDD arrives is 36.3 us
+       at tt and 52.8 us at slow in the CI run on commit 0b787b9 (note "Power-down"). The case
+       of VDDD falling while the reference runs is not in the bench, because ngspice stalls at the
+       detector's switch-over, and stands in the pending list.
      - ``pd_current``, ``pd_vref`` and ``wake`` with the VDDD-absent case; ``vddd_late`` in the
        crossings
    * - The power-down bench ran 1.2 ms on a 20 ns step ceiling, 8 minutes at tt and 20 at fast, and
        the kick fault reran it at every corner and code in series. CI took 75 minutes.
      - risks CI's time limit
-     - Five short transients, each from its own starting state, on a 0.2 us ceiling (0.15 us on
-       the ramp with VDDD absent). One run took 107 to 117 s at tt on commit 7c82c71, but with the
-       filtered bias copy it takes 167 s at tt on an idle core (commit c6f7599), which stands open
-       in the pending list (note "Power-down"). The kick fault still fails ``wake``. The
-       clean-clone CI run on commit 6f5b551 took 40 minutes, 13 of them in the fault check.
+     - Five short transients, each from its own starting state, on a 0.2 us ceiling (0.1 us on
+       the run with VDDD absent). The long power-down starts from the operating point with PD
+       high, and the kick pulls Cs instead of VG, where it chattered in every wake (note "Start-up
+       kick chattering on VG"). One run took 111 s at tt on an idle core, against 167 s before
+       (note "Power-down"). The kick fault still fails ``wake``. The clean-clone CI run on commit
+       0b787b9 took 45 minutes, 15 of them in the fault check, with helpers' work on the machine.
      - the bench's run time; CI's time in the README
    * - Quieting the bias takes about half of the loop's gain at the crossover with it: with vpb held
        the crossover at slow, code 63 is 182 kHz.

@@ -164,3 +164,8 @@ time constant. Without the filter the same run took 15.2 us, and with 1.3 Mohm 3
 copies of commit 9f25a2b). The rise of the drift and of the noise has not been split by source yet.
 A quieter bias that does not slow the large-signal response is the next step for the loop.
 
+With the start-up's kick on Cs instead of VG (note "Start-up kick chattering on VG"), the CI run on
+commit 0b787b9 gave 61.6 us for the start-up, 27.1 us for the recovery and 52.8 us for the wake,
+each at slow. The loop's rows moved by less than 0.3 kHz and 0.1 deg, because the kick is off while
+the loop runs.
+

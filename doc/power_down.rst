@@ -61,8 +61,8 @@ and ``wake_us`` are the worst of their runs.
 
 The run with VDDD absent has a 0.1 us step ceiling and every other run 0.2 us (note "Solver stall
 in the short power-down runs"). One run of the bench took 111 s at tt, code 0 on an idle core
-(``signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1`` on the working copy of
-this change), and 143 s in one earlier run of the same command on the same circuit, against 167 s
+(``signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1`` on the working copy
+that became commit 0b787b9), and 143 s in one earlier run of the same command on the same circuit, against 167 s
 for the bench before it on commit c6f7599. The bench before ran 300 us in power-down and the
 VDDD-absent ramp for 250 us, and the kick chattered in every wake (note "Start-up kick chattering
 on VG").
@@ -70,12 +70,9 @@ on VG").
 Results
 -------
 
-These are from the sign-off run of the clean-clone CI on commit 6f5b551, with the extracted core and
-the other blocks as schematics. The wakes are longer than on commit 7c82c71 (20.9 to 35.0 us),
-because the bias copy's bases follow VA through a filter of about 3 us (note "Loop"). One run of the
-bench takes 167 s at tt, code 0 on an idle core (``signoff sim signoff/anira.toml powerdown --corner
-tt --at code=0 -j 1`` on commit c6f7599), against 109 s on commit de1ea21. That is over the two
-minutes that CI's time was planned on, and it stands open in the pending list.
+These are from the sign-off run of the clean-clone CI on commit 0b787b9, with the extracted core and
+the other blocks as schematics. VREF with VDDD absent is read from the end of the ramp, so it holds
+what the ramp left on VREF before the switches pulled it down.
 
 .. list-table::
    :header-rows: 1
@@ -83,38 +80,38 @@ minutes that CI's time was planned on, and it stands open in the pending list.
    * - Corner, code
      - Current, PD / VDDD absent
      - VREF, PD / VDDD absent
-     - Wake after 1 us, 100 us, 300 us
+     - Wake after 1 us, 100 us, long
      - Wake after the ramp, VDDD late
    * - tt, 0
-     - 3.73 / 3.35 nA
-     - 20.8 / 0.248 uV
-     - 31.3, 37.9, 38.2 us
-     - 40.8, 41.5 us
+     - 3.36 / 3.56 nA
+     - 0.172 / 275 uV
+     - 26.2, 32.3, 34.2 us
+     - 34.3, 35.0 us
    * - tt, 63
-     - 3.73 / 3.35 nA
-     - 20.7 / 0.248 uV
-     - 31.6, 39.4, 39.5 us
-     - 42.2, 42.8 us
+     - 3.36 / 3.56 nA
+     - 0.172 / 275 uV
+     - 26.5, 33.9, 35.4 us
+     - 35.6, 36.3 us
    * - slow, 0
-     - 2.86 / 2.66 nA
-     - 13.4 / 0.029 uV
-     - 43.1, 52.4, 52.9 us
-     - 57.4, 58.3 us
+     - 2.58 / 2.68 nA
+     - under 0.001 / 210 uV
+     - 36.6, 45.0, 49.7 us
+     - 49.5, 50.3 us
    * - slow, 63
-     - 2.86 / 2.66 nA
-     - 13.2 / 0.029 uV
-     - 44.2, 55.1, 55.6 us
-     - 60.3, 61.1 us
+     - 2.58 / 2.68 nA
+     - under 0.001 / 210 uV
+     - 37.1, 47.5, 52.3 us
+     - 52.0, 52.8 us
    * - fast, 0
-     - 28.53 / 21.92 nA
-     - 38.5 / 40.380 uV
-     - 23.2, 29.3, 29.5 us
-     - 29.0, 29.6 us
+     - 27.85 / 21.80 nA
+     - 34.3 / 403 uV
+     - 20.0, 23.2, 23.4 us
+     - 23.0, 23.6 us
    * - fast, 63
-     - 29.20 / 21.92 nA
-     - 38.5 / 40.380 uV
-     - 22.8, 29.7, 29.8 us
-     - 29.3, 29.9 us
+     - 28.52 / 21.80 nA
+     - 34.3 / 403 uV
+     - 19.8, 23.3, 23.5 us
+     - 23.2, 23.8 us
 
 The current at fast is recorded only. The project's row holds it to 10 nA at tt.
 
@@ -162,6 +159,11 @@ is not in the power-down bench. On ceilings from 0.1 to 0.2 us the solver stops 
 the runs over ten corner and code pairs, at the step where the detector's first inverter starts to
 switch and while the core has not yet moved (note "Solver stall in the short power-down runs").
 Until the case runs in every pair, the current and VREF after the wait are not checked by a row.
+With the kick on Cs the same run (213 us long, read from 203 to 213 us) stopped in 14 of 30 runs
+over the bench's six pairs at ceilings from 0.1 to 0.3 us, and no ceiling finished all six. The
+runs that finished drew 3.75 nA at tt, 3.53 nA at slow and 22.4 nA at fast, with VREF within 38 uV
+of VSSA (scratch copies of the run folders of ``signoff sim signoff/anira.toml powerdown --corner
+tt,slow,fast --at code=0,63`` on the working copy of commit 0b787b9).
 
 The six pairs that finished give the figures below. They come from scratch copies of the run
 folders of ``signoff sim signoff/anira.toml powerdown --corner CORNER --at code=0 -j 1`` on commit

@@ -79,22 +79,23 @@ until VDDD is up and PD is driven low. The converter that VREF serves runs on VD
 needs the reference before then.
 
 When PD falls, the kick pulls VG down through Cs at once and the reference starts as it does from a
-supply ramp. `benches/powerdown.sp` runs five short transients, each from its own starting state: PD high
-for 1 us, 100 us and 300 us from the settled reference, PD held through the 10 us VDDA ramp, and
-VDDD held at 0 V through the ramp and raised at 150 us with PD low. The current and VREF are read at
-the end of the 300 us power-down and with VDDD absent, and the wake is the worst of the five (note
-"Power-down" under `doc/`). `signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1`
-on commit c6f7599 took 167 s on an otherwise idle machine, over the two minutes that CI's time was
-planned on, which stands in `signoff/pending`. The figures are from the spec check of `signoff run
-signoff/anira.toml` in a clean clone of commit 6f5b551.
+supply ramp. `benches/powerdown.sp` runs five short transients, each from its own starting state: PD
+high for 1 us and 100 us from the settled reference, PD falling from the operating point with PD
+high (a power-down of any length), PD held through the 10 us VDDA ramp, and VDDD held at 0 V
+through the ramp and raised at 40 us with PD low. The current and VREF are read in the power-down
+state and after the ramp with VDDD absent, and the wake is the worst of the five (note "Power-down"
+under `doc/`). `signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1` took 111 s on
+an otherwise idle machine (143 s in one earlier run of the same command on the same circuit). The
+figures are from the spec check of `signoff run signoff/anira.toml` in a clean clone of commit
+0b787b9.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| VDDA current, PD high | 3.73 nA | 2.86 nA | 28.5 to 29.2 nA | 10 nA at tt |
-| VDDA current, VDDD absent | 3.35 nA | 2.66 nA | 21.9 nA | 10 nA at tt |
-| VREF in power-down, codes 0 and 63 | 0.021 mV | 0.013 mV | 0.040 mV | 10 mV |
-| wake to 0.1 % after PD, codes 0 and 63 | 42.2 us | 60.3 us | 29.8 us | 100 us |
-| wake to 0.1 % after VDDD arrives, codes 0 and 63 | 42.8 us | 61.1 us | 29.9 us | 100 us |
+| VDDA current, PD high | 3.36 nA | 2.58 nA | 27.9 to 28.5 nA | 10 nA at tt |
+| VDDA current, VDDD absent | 3.56 nA | 2.68 nA | 21.8 nA | 10 nA at tt |
+| VREF in power-down, codes 0 and 63 | 0.275 mV | 0.210 mV | 0.403 mV | 10 mV |
+| wake to 0.1 % after PD, codes 0 and 63 | 35.6 us | 52.3 us | 23.5 us | 100 us |
+| wake to 0.1 % after VDDD arrives, codes 0 and 63 | 36.3 us | 52.8 us | 23.8 us | 100 us |
 
 The current includes the 1 Tohm shunt that the configuration's options put on every node. When VDDD
 goes away while the reference runs, the detector powers the macro down at 0.34 to 0.57 V of VDDD,
@@ -106,7 +107,7 @@ no PD pin yet.
 ## Results
 
 Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF OPEN) and `signoff run
-signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit 6f5b551,
+signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit 0b787b9,
 tabled from their runs by `scripts/results.py`. In every transistor row the core is its extracted
 layout, and the other blocks are schematics with estimated wire loads. The model's row holds the
 Verilog-A model against the same netlists, the testbench rows simulate the register's RTL, and the
@@ -120,18 +121,18 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.681 | -1.8175 | slow sample 13 | extracted | met |
 | VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | -0.0772 | -0.0772 | tt | extracted | met |
 | VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | -0.0772 | 5.6215 | slow | extracted | met |
-| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 10.83 | 15.07 | slow | extracted | met |
-| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 16.05 | 16.047 | tt sample 7 | extracted | met (stretch) |
-| PSRR at DC | at least 55 dB | 99.51 | 83.173 | fast code=63 | extracted | met |
-| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 1.019 | 1.5499 | fast code=63 | extracted | met |
+| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 10.84 | 15.073 | slow | extracted | met |
+| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 16.05 | 16.053 | tt sample 7 | extracted | met (stretch) |
+| PSRR at DC | at least 55 dB | 99.51 | 83.238 | fast code=63 | extracted | met |
+| VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 1.012 | 1.5441 | fast code=63 | extracted | met |
 | supply current, from a transient | at most 40 uA | 21.05 | 21.048 | tt | extracted | met |
-| loop phase margin into 10 pF | at least 50 deg | 61.38 | 56.05 | fast code=63 | extracted | met |
-| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 49.76 | 68.637 | slow code=63 | extracted | met |
-| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9294 | 0.88373 | fast code=0 | extracted | met |
-| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9869 | 1.0012 | slow code=63 | extracted | met |
+| loop phase margin into 10 pF | at least 50 deg | 61.43 | 56.106 | fast code=63 | extracted | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.1 % | at most 100 us | 44.58 | 61.596 | slow code=63 | extracted | met |
+| lowest VREF at the end of the start-up runs, no zero-current lock | at least 0.8, at most 1.4 V | 0.9294 | 0.88372 | fast code=0 | extracted | met |
+| largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9816 | 0.99882 | slow code=0 | extracted | met |
 | error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.15899 | tt, sigma of 30 samples | extracted | met |
-| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 86.45 | 96.739 | fast | extracted | met (stretch) |
-| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1538 | 0.172 | slow | model against extracted | met |
+| integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 86.44 | 96.736 | fast | extracted | met (stretch) |
+| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1537 | 0.1719 | slow | model against extracted | met |
 | self-checking bench failures | at most 0  | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset | at most 0  | 0 | 0 | tt | RTL | met |
 | routing violations of the trim logic | at most 0  | 0 | 0 | tt | routed gates | met |
@@ -140,26 +141,26 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | hold slack at the slow corner, 5 % derate | at least 0 ns | 0.5677 | 0.5677 | tt | routed gates | met |
 | hold slack at the fast corner, 5 % derate | at least 0 ns | 0.1387 | 0.1387 | tt | routed gates | met |
 | spread of the end values of the three start-up runs, so that no run may end on a wrong level | at most 0.1 % | 0 | 0 | tt code=0 | extracted | met |
-| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.0007917 | 0.0009815 | fast | extracted | met |
-| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.00034083 | slow vdd=3.6 | extracted | met |
-| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 19.68 | 28.864 | slow code=0 | extracted | met |
-| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 85.086 | fast code=63 vdd=2.7 | extracted | met |
-| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 84.834 | fast code=63 vdd=2.7 sample 15 | extracted | met |
-| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 2.263 | 2.908 | slow code=63 | extracted | met |
-| crossover of the return ratio into 10 pF | at least 200 kHz | 280 | 242.67 | slow code=63 | extracted | met |
-| crossover of the return ratio into 10 pF, every mismatch sample | at least 200 kHz |  | 229.66 | slow code=63 sample 17 | extracted | met |
-| loop phase margin into 10 pF, every mismatch sample | at least 50 deg |  | 55.828 | fast code=63 sample 11 | extracted | met |
-| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 9.7 | 10.687 | fast code=0 | extracted | met |
-| VDDA current after 300 us with PD high, and after the VDDA ramp with VDDD held at 0 V, the larger of the two, from transients | at most 10 nA | 3.73 | 3.7302 | tt | extracted | met |
-| largest VREF in power-down, with PD high and with VDDD absent | at most 10 mV | 0.02079 | 0.04038 | fast code=0 | extracted | met |
-| time until VREF stays within 0.1 % of its running value, after PD of 1 us, 100 us and 300 us, after PD held through the VDDA ramp, and after VDDD arrives late with PD low; the specification's start-up limit | at most 100 us | 42.84 | 61.114 | slow code=63 | extracted | met |
+| VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.0007935 | 0.00098175 | fast | extracted | met |
+| as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.00033921 | slow vdd=3.6 | extracted | met |
+| time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 19.68 | 27.058 | slow code=0 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V | at least 55 dB |  | 85.152 | fast code=63 vdd=2.7 | extracted | met |
+| PSRR at DC at ff, 125 C and VDDA 2.7 V, every mismatch sample | at least 55 dB |  | 84.896 | fast code=63 vdd=2.7 sample 6 | extracted | met |
+| phase of the return ratio at 10 mHz, near 0 unless a loop inside the bias regenerates | at most 45 deg | 2.267 | 2.9123 | slow code=63 | extracted | met |
+| crossover of the return ratio into 10 pF | at least 200 kHz | 279.8 | 242.48 | slow code=63 | extracted | met |
+| crossover of the return ratio into 10 pF, every mismatch sample | at least 200 kHz |  | 229.47 | slow code=63 sample 17 | extracted | met |
+| loop phase margin into 10 pF, every mismatch sample | at least 50 deg |  | 55.884 | fast code=63 sample 11 | extracted | met |
+| time after VDDA returns from 20 us at 1.5 V until VREF stays within 0.1 % of its value before the dip | at most 100 us | 9.599 | 10.779 | fast code=0 | extracted | met |
+| VDDA current in the operating point with PD high, which ends a power-down of any length, and 20 to 30 us after the VDDA ramp with VDDD held at 0 V, the larger of the two, from transients | at most 10 nA | 3.564 | 3.5637 | tt | extracted | met |
+| largest VREF in power-down, with PD high and with VDDD absent | at most 10 mV | 0.2749 | 0.40299 | fast code=0 | extracted | met |
+| time until VREF stays within 0.1 % of its running value, after PD of 1 us and 100 us and from the operating point with PD high, after PD held through the VDDA ramp, and after VDDD arrives late with PD low; the specification's start-up limit | at most 100 us | 36.28 | 52.839 | slow code=63 | extracted | met |
 | error amplifier input offset, sigma over 100 mismatch samples | at most 0.25 mV |  | 0.15937 | tt, sigma of 100 samples | extracted | met |
-| magnitude of the return ratio at 10 mHz | at least 90 dB | 124 | 110.31 | fast code=0 | extracted | met |
-| least PSRR from 10 kHz to 5 MHz into 10 pF, the band of the CPU's switching and a buck converter | at least 30 dB | 24.97 | 24.204 | fast code=63 | extracted | missed |
-| least PSRR from 10 kHz to 5 MHz into 10 pF at ff, 125 C and VDDA 2.7 V | at least 30 dB |  | 22.876 | fast code=63 vdd=2.7 | extracted | missed |
-| attenuation of the return ratio where its phase first reaches -180 deg above the crossover, or at the end of the sweep | at least 15 dB | 20.41 | 20.103 | slow code=0 | extracted | met |
-| change of the phase margin when vpb is held to VDDA by 1 uF in the loop bench's copy of the top | at most 5 deg | 2.514 | 4.1851 | fast code=63 | extracted | met |
-| PSRR at DC, on the extracted core | at least 55 dB | 99.51 | 83.173 | fast code=63 | extracted | met |
+| magnitude of the return ratio at 10 mHz | at least 90 dB | 124 | 110.78 | fast code=0 | extracted | met |
+| least PSRR from 10 kHz to 5 MHz into 10 pF, the band of the CPU's switching and a buck converter | at least 30 dB | 24.95 | 24.17 | fast code=63 | extracted | missed |
+| least PSRR from 10 kHz to 5 MHz into 10 pF at ff, 125 C and VDDA 2.7 V | at least 30 dB |  | 22.84 | fast code=63 vdd=2.7 | extracted | missed |
+| attenuation of the return ratio where its phase first reaches -180 deg above the crossover, or at the end of the sweep | at least 15 dB | 20.41 | 20.102 | slow code=0 | extracted | met |
+| change of the phase margin when vpb is held to VDDA by 1 uF in the loop bench's copy of the top | at most 5 deg | 2.512 | 4.1808 | fast code=63 | extracted | met |
+| PSRR at DC, on the extracted core | at least 55 dB | 99.51 | 83.238 | fast code=63 | extracted | met |
 
 The rows from the end-value spread of the start-up runs onward, and the last row, are the
 project's own. The last is the drawn core's own configuration, which also passed DRC and LVS. The
@@ -177,11 +178,12 @@ alone crosses above 200 kHz with 5.6 pF on VG and a 52 kohm lead resistor. The g
 the lead resistor lets the supply move Mout's gate, and a smaller one costs the phase margin at
 code 63 (note "Mid-band supply rejection traded for phase margin" under `doc/failures/`). The
 filter also slows the start-up and the recovery after the 10 pF dip, which still meet their
-limits. The power-down bench has no case yet in which VDDD falls while the reference runs, and one
-run of the bench takes 167 s at tt on an idle core, against the two minutes that CI's time was
-planned on. Both stand in `signoff/pending` (see Power-down).
+limits. The start-up's kick now pulls Cs's lower plate, because on VG it chattered while the bias
+came back after a power-down (note "Start-up kick chattering on VG" under `doc/failures/`). The
+power-down bench has no case yet in which VDDD falls while the reference runs, which stands in
+`signoff/pending` (see Power-down).
 
-The same run's fault check caught all six planted faults: a start-up that never pulls VG
+The same run's fault check caught all six planted faults: a start-up that never pulls Cs and VG
 (startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
 written on the falling edge (logic_bench), a start-up kick that VG holds off after power-down
 (wake), and a tap label on the wrong wire of the core's layout (LVS).
@@ -190,9 +192,11 @@ The amplifier's operating point at every corner and crossing, with each device's
 saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 112 mV
 (M8c at fast).
 
-The whole of `.ci/run` on a clean clone of commit 6f5b551, with an empty HOME, took 40 minutes on
-this 8-core machine on 2026-12-26: 27 minutes in the models configuration's spec check, 13 in its
-fault check and under a minute for the drawn core's configuration.
+The whole of `.ci/run` on a clean clone of commit 0b787b9, with an empty HOME, took 45 minutes on
+this 8-core machine on 2026-12-26: 29 minutes in the models configuration's spec check, 15 in its
+fault check and under a minute for the drawn core's configuration. Three helpers drawing layouts
+used one core each for part of that time, so the figure is high. The run on commit 6f5b551, on an
+otherwise idle machine, took 40 minutes.
 
 ## Trim
 

@@ -169,7 +169,7 @@ ripple is a square wave of 100 mV peak to peak centred on the supply, with 1 ns 
 The models configuration is not signed off. Its verdict is OPEN, because two of the project's rows
 are missed and stand in `signoff/pending`, each with its figure, its analysis and three further
 recorded attempts: the least PSRR from 10 kHz to 5 MHz, 24.2 dB at fast against 30 dB, and
-22.9 dB at fast with 2.7 V.
+22.8 dB at fast with 2.7 V.
 
 The loop is compensated by design (note "Loop" under `doc/`). The bias copy's bases sit on VA
 behind a 54 kHz filter, so holding vpb moves the phase margin by 4.2 deg or less, and the amplifier
@@ -195,7 +195,7 @@ saturation, is in the note "Amplifier operating point" under `doc/`. The least m
 The whole of `.ci/run` on a clean clone of commit 0b787b9, with an empty HOME, took 45 minutes on
 this 8-core machine on 2026-12-26: 29 minutes in the models configuration's spec check, 15 in its
 fault check and under a minute for the drawn core's configuration. Three helpers drawing layouts
-used one core each for part of that time, so the figure is high. The run on commit 6f5b551, on an
+used one core each for part of that time, so the figure is likely high. The run on commit 6f5b551, on an
 otherwise idle machine, took 40 minutes.
 
 ## Trim

@@ -64,6 +64,45 @@ def box_drift_ppm(temps_c, volts):
     return float((volts.max() - volts.min()) / (nominal * span) * 1e6)
 
 
+# MAGIC VOLTAGE
+
+def straight_slope(temps_c, volts):
+    temps, volts = _pair("temps_c", temps_c, "volts", volts)
+    if np.unique(temps).size < 2:
+        raise ValueError("a slope needs at least 2 distinct temperatures")
+    return float(np.polyfit(temps, volts, 1)[0])
+
+
+def magic_point(codes, temps_c, sweeps, room_c=27.0):
+    """The code whose straight-line slope is zero, and VREF at room temperature on it, both linear between codes."""
+    codes = _vector("codes", codes)
+    temps = _vector("temps_c", temps_c)
+    room_c = _scalar("room_c", room_c)
+    if sweeps is None or len(sweeps) != codes.size:
+        raise ValueError(f"{codes.size} codes need as many sweeps")
+    if codes.size < 2:
+        raise ValueError("the flat code needs at least 2 codes")
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("codes are not strictly increasing")
+    if temps.size < 2 or np.any(np.diff(temps) <= 0):
+        raise ValueError("temps_c is not strictly increasing")
+    if not temps[0] <= room_c <= temps[-1]:
+        raise ValueError(f"room_c = {room_c:g} C is outside the sweep, {temps[0]:g} to {temps[-1]:g} C")
+
+    slopes = np.array([straight_slope(temps, volts) for volts in sweeps])
+    rooms = np.array([np.interp(room_c, temps, _vector("volts", volts)) for volts in sweeps])
+    if np.any(np.diff(slopes) <= 0):
+        raise ValueError(f"the slope does not rise with the code: {slopes}")
+    if not slopes[0] < 0 <= slopes[-1]:
+        raise ValueError(f"the slope does not change sign from code {codes[0]:g} to {codes[-1]:g}: {slopes}")
+
+    upper = int(np.flatnonzero(slopes >= 0)[0])
+    fraction = -slopes[upper - 1] / (slopes[upper] - slopes[upper - 1])
+    flat = codes[upper - 1] + fraction * (codes[upper] - codes[upper - 1])
+    vmagic = rooms[upper - 1] + fraction * (rooms[upper] - rooms[upper - 1])
+    return float(flat), float(vmagic)
+
+
 # TRANSIENT FIGURES
 
 def settle_time(t, v, final, tolerance, start=0.0):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from anira.measure import box_drift_ppm  # noqa: E402
+from anira.measure import box_drift_ppm, magic_point, straight_slope  # noqa: E402
 from anira.ngspice import ROOT, Reference, kit_setup, q1_cells  # noqa: E402
 
 BUILD = ROOT / "build" / "magic"
@@ -41,12 +41,12 @@ def main():
 
     # FLAT CODE
     temps = np.array(sweeps[CODES[0]][0])
-    slopes = np.array([np.polyfit(temps, sweeps[code][1], 1)[0] for code in CODES])
+    try:
+        flat, vmagic = magic_point(CODES, temps, [sweeps[code][1] for code in CODES])
+    except ValueError as error:
+        raise SystemExit(f"no flat code over codes {CODES[0]} to {CODES[-1]}: {error}") from None
+    slopes = np.array([straight_slope(temps, sweeps[code][1]) for code in CODES])
     room = np.array([np.interp(27, temps, sweeps[code][1]) for code in CODES])
-    if not (slopes[0] < 0 < slopes[-1]):
-        raise SystemExit(f"the slope does not change sign over codes {CODES[0]} to {CODES[-1]}: {slopes}")
-    flat = np.interp(0, slopes, np.array(CODES, dtype=float))
-    vmagic = float(np.interp(flat, np.array(CODES, dtype=float), room))
     step = float(np.polyfit(np.array(CODES), room, 1)[0])
 
     # STEP AGAINST V0

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from anira.measure import box_drift_ppm, peak_deviation, phase_margin, settle_time, unity_gain_frequency
+from anira.measure import (box_drift_ppm, magic_point, peak_deviation, phase_margin, settle_time, straight_slope,
+                           unity_gain_frequency)
 
 TEMPS = np.linspace(-40.0, 125.0, 67)  # 2.5 C steps, centre 42.5 C on the grid
 
@@ -52,6 +53,75 @@ def test_box_drift_two_points():
 def test_box_drift_bad_input(temps, volts, message):
     with pytest.raises(ValueError, match=message):
         box_drift_ppm(temps, volts)
+
+
+# MAGIC VOLTAGE
+
+GRID = np.arange(-40.0, 126.0, 5.0)  # the sweep's 5 C steps
+
+
+def family(codes, flat=32.4, room=1.0433, step=3.5e-3, per_code=11.7e-6, curvature=0.0):
+    """VREF rising by step a code, with a slope that rises by per_code a code and is zero at flat."""
+    return [room + step * (code - flat) + per_code * (code - flat) * (GRID - 27) + curvature * (GRID - 42.5) ** 2
+            for code in codes]
+
+
+def test_straight_slope_of_a_line():
+    assert straight_slope(GRID, 1.04 - 3e-6 * GRID) == pytest.approx(-3e-6, rel=1e-9)
+
+
+def test_magic_point_between_two_codes():
+    flat, vmagic = magic_point([32, 33], GRID, family([32, 33]))
+    assert flat == pytest.approx(32.4, abs=1e-9)
+    assert vmagic == pytest.approx(1.0433, abs=1e-9)
+
+
+@pytest.mark.parametrize("flat", [24.3, 31.65, 32.48, 39.9])
+def test_magic_point_over_the_whole_range(flat):
+    codes = list(range(24, 41))
+    found, vmagic = magic_point(codes, GRID, family(codes, flat=flat))
+    assert found == pytest.approx(flat, abs=1e-9)
+    assert vmagic == pytest.approx(1.0433, abs=1e-9)
+
+
+def test_magic_point_is_the_interpolated_sweep():
+    # The curvature is symmetric about the sweep's centre, so it leaves the slopes and only lifts room values
+    codes = list(range(24, 41))
+    sweeps = family(codes, curvature=-4e-7)
+    slopes = [np.polyfit(GRID, volts, 1)[0] for volts in sweeps]
+    room = [np.interp(27, GRID, volts) for volts in sweeps]
+    expected = np.interp(np.interp(0, slopes, codes), codes, room)
+    flat, vmagic = magic_point(codes, GRID, sweeps)
+    assert flat == pytest.approx(32.4, abs=1e-9)
+    assert vmagic == pytest.approx(expected, abs=1e-12)
+    # 27 C lies 0.4 of the way from 25 to 30 C, where the parabola's offsets are 17.5 and 12.5 squared
+    assert vmagic == pytest.approx(1.0433 - 4e-7 * (0.6 * 17.5 ** 2 + 0.4 * 12.5 ** 2), abs=1e-12)
+
+
+def test_magic_point_picks_the_sign_change():
+    # A quarter code to either side must move the answer by a quarter step
+    low, _ = magic_point([31, 32, 33, 34], GRID, family([31, 32, 33, 34], flat=32.15))
+    high, _ = magic_point([31, 32, 33, 34], GRID, family([31, 32, 33, 34], flat=32.65))
+    assert (low, high) == (pytest.approx(32.15, abs=1e-9), pytest.approx(32.65, abs=1e-9))
+
+
+@pytest.mark.parametrize("codes, temps, sweeps, message", [
+    ([32, 33], GRID, family([34, 35]), r"does not change sign"),
+    ([32, 33], GRID, family([30, 31]), r"does not change sign"),
+    ([33, 32], GRID, family([33, 32]), r"codes are not strictly increasing"),
+    ([32, 33], GRID, family([32, 33], per_code=-11.7e-6), r"does not rise with the code"),
+    ([32, 33], GRID, family([32]), r"2 codes need as many sweeps"),
+    ([32, 33], GRID, None, r"2 codes need as many sweeps"),
+    ([32], GRID, family([32]), r"at least 2 codes"),
+    ([32, 33], GRID[::-1], family([32, 33]), r"temps_c is not strictly increasing"),
+    ([32, 33], GRID + 80, family([32, 33]), r"room_c = 27 C is outside the sweep"),
+    ([32, 33], GRID, [family([32])[0], family([33])[0][:-1]], r"temps_c has 34 values but volts has 33"),
+    ([32, 33], GRID, [family([32])[0], np.where(GRID == 80, np.nan, family([33])[0])], r"volts has a non-finite"),
+    ([32, 33], GRID, [family([32])[0], ["x"] * GRID.size], r"volts is not numeric"),
+])
+def test_magic_point_bad_input(codes, temps, sweeps, message):
+    with pytest.raises(ValueError, match=message):
+        magic_point(codes, temps, sweeps)
 
 
 # SETTLING

@@ -414,3 +414,8 @@ figures of the fixes for the loop are from ``signoff sim signoff/anira.toml loop
        stated in the datasheet (0.34 to 0.57 V, 1.1 to 1.8 us after a 1 us fall, about 110 us at
        slow with 2.7 V). The standby case itself stands in the pending list.
      - ``vddd_late`` in the crossings (note "Power-down")
+   * - The calibration predated the bias copy's bases moving to VA, so slow trimmed to -3.24 mV
+       from the present magic voltage.
+     - blocks a row
+     - ``make magic`` rerun. A bench finds Vmagic on the netlist under test.
+     - ``magic_calibration``; fault ``stale_calibration``

@@ -5,7 +5,8 @@ The model was fitted at each corner as the model bench fits it, on the extracted
 other blocks' schematics. Then 1,000 model parts per corner were trimmed by the production trim at
 27 C and 3.3 V, and swept from -40 to 125 C at the corner's supply. Every figure below comes from
 the model. The trim reads the model's VREF without meter error. The record was written by ``make
-population`` (``scripts/population.py``) on commit b8a5674.
+population`` (``scripts/population.py``) on commit b8a5674, with the calibration of ``make magic`` on
+commit 62c5ef8 (Vmagic 1.04148 V), and has not been run with the present calibration.
 
 Spread
 ------

@@ -34,7 +34,7 @@ sigma over mismatch, so the reach holds 4.5 sigma on either side.
 
 ``make reach`` trims, at each corner's process and at the trim conditions, two parts whose Q1 area
 puts V0 about 86.5 mV below and above Vmagic. It simulates the blocks' schematics, the core's
-included. On commit b5493e6 every part trimmed:
+included. On commit cd25768 every part trimmed:
 
 .. list-table::
    :header-rows: 1
@@ -48,32 +48,32 @@ included. On commit b5493e6 every part trimmed:
      - -86.49 mV
      - 1.513
      - 63
-     - +0.41 mV
+     - +0.38 mV
    * - tt
-     - +86.49 mV
-     - 0.647
+     - +86.64 mV
+     - 0.648
      - 12
-     - +1.67 mV
+     - +1.81 mV
    * - slow
-     - -86.49 mV
-     - 1.555
+     - -86.48 mV
+     - 1.554
      - 63
-     - -1.14 mV
+     - -1.16 mV
    * - slow
-     - +86.50 mV
+     - +86.73 mV
      - 0.666
      - 11
-     - -1.42 mV
+     - -1.21 mV
    * - fast
      - -86.49 mV
      - 1.486
      - 62
-     - -1.37 mV
+     - -1.40 mV
    * - fast
-     - +86.42 mV
+     - +86.51 mV
      - 0.636
      - 12
-     - +0.84 mV
+     - +0.93 mV
 
 Calibration
 -----------
@@ -83,7 +83,14 @@ sweep covers codes 24 to 40 from -40 to 125 C at 3.3 V. Vmagic is VREF at 27 C o
 by interpolation, where the fitted slope is zero. s0 is the mean step at 27 C. D comes from three
 readings at codes 24, 32 and 40 with Q1's emitter area at 0.9, 1.0 and 1.1 times its drawn size,
 which is how the kit's mismatch moves it. The present calibration, from ``make magic`` on commit
-62c5ef8, is Vmagic = 1.04148 V, s0 = 3.5119 mV and D = 0.4221 V.
+b0ee43a, is Vmagic = 1.04335 V, s0 = 3.5025 mV and D = 0.4211 V.
+
+The sweep runs outside CI, so the magic bench of the sign-off finds the magic voltage again on the
+netlist under test (the extracted core beside the other blocks' schematics) by the same definition,
+at two neighbouring codes, and its row ``magic_calibration`` holds the calibration's Vmagic within
+0.5 mV of it. That is the share of the specification's 3 mV left after half a step and the 0.5 mV
+read margin. A change to the circuit that moves the flat point fails the row until ``make magic``
+is run again.
 
 The settling time after a write is set by the 10 pF on a tap of about 50 kohm and by the loop.
 The trim-write bench reads VREF within 3 uV of its tap 9.9 us after each write at every corner

@@ -13,7 +13,7 @@ the Q1 branch's resistor, selected by a 6-bit trim code through switches that ca
 powers the macro down to leakage.
 
 With the kit's npn13G2 model, the voltage at which the temperature slope is flat (the magic
-voltage) is 1.041 V, not the 1.2 V of the class name. The production trim brings every part to it.
+voltage) is 1.043 V, not the 1.2 V of the class name. The production trim brings every part to it.
 
 The whole macro is transistors on the kit's devices (sg13_hv MOS, npn13G2, rppd, rhigh and
 cap_cmim, and sg13_lv MOS in the trim inputs). The core (bg_core, the npn13G2 array and the ratio
@@ -57,9 +57,9 @@ characteristics over the corners, error before and after trim, and area.
 | VDDD | supply | 1.08 to 1.32 V | supply of the trim inputs; may come up after VDDA |
 | TRIM[5:0] | input | VDDD logic | static trim code; code 32 is selected while VDDD is absent |
 | PD | input | VDDD logic | power-down, active high; rests high while VDDD is absent, so the macro is powered down until VDDD is up and PD is driven low |
-| VREF | output | 0.88 to 1.18 V over the code range and corners, 1.041 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
+| VREF | output | 0.88 to 1.18 V over the code range and corners, 1.043 V trimmed | an unbuffered tap, for a capacitive load of 10 pF and no DC load |
 
-The trimmed value is the magic voltage of `make magic` on commit 62c5ef8. The other figures in
+The trimmed value is the magic voltage of `make magic` on commit b0ee43a. The other figures in
 this section are from the sign-off run named under Results. VREF has a source resistance of 34 to
 63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0 at 27 C). After an
 emptied 10 pF array is put back beside the 10 pF load, VREF first drops by about half and then
@@ -87,7 +87,7 @@ state and after the ramp with VDDD absent, and the wake is the worst of the five
 under `doc/`). `signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1` took 111 s on
 an otherwise idle machine (143 s in one earlier run of the same command on the same circuit). The
 figures are from the spec check of `signoff run signoff/anira.toml` in a clean clone of commit
-0b787b9.
+e3ef537.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ no PD pin yet.
 ## Results
 
 Every figure below is from `signoff run signoff/anira.toml` (SIGNOFF OPEN) and `signoff run
-signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit 0b787b9,
+signoff/anira_core.toml` (SIGNOFF PASS) in the clean-clone run of `.ci/run` on commit e3ef537,
 tabled from their runs by `scripts/results.py`. In every transistor row the core is its extracted
 layout, and the other blocks are schematics with estimated wire loads. The model's row holds the
 Verilog-A model against the same netlists, the testbench rows simulate the register's RTL, and the
@@ -117,12 +117,12 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 
 | Figure | Limit | Typical | Worst | Where | Core | Status |
 |---|---|---|---|---|---|---|
-| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | -0.0772 | -1.3691 | slow | extracted | met |
-| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.681 | -1.8175 | slow sample 13 | extracted | met |
-| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | -0.0772 | -0.0772 | tt | extracted | met |
-| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | -0.0772 | 5.6215 | slow | extracted | met |
-| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 10.84 | 15.073 | slow | extracted | met |
-| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 16.05 | 16.053 | tt sample 7 | extracted | met (stretch) |
+| trimmed VREF at 27 C and 3.3 V less the magic voltage | at least -3, at most 3 mV | 1.553 | 1.5531 | tt | extracted | met |
+| trimmed VREF less the magic voltage, every mismatch sample | at least -3, at most 3 mV | 1.912 | 1.9117 | tt sample 13 | extracted | met |
+| VREF at the reset code less the magic voltage, typical | at least -10, at most 10 mV | -1.947 | -1.9472 | tt | extracted | met |
+| VREF at the reset code less the magic voltage, inside the trim range | at least -40, at most 40 mV | -1.947 | -5.6861 | fast | extracted | met |
+| box-method drift after trim, -40 to 125 C | at most 40 ppm/C | 11.14 | 11.469 | fast | extracted | met |
+| box-method drift after trim, every mismatch sample | at most 60 ppm/C | 15.62 | 15.624 | tt sample 6 | extracted | met (stretch) |
 | PSRR at DC | at least 55 dB | 99.51 | 83.238 | fast code=63 | extracted | met |
 | VREF peak deviation under 100 mV, 20 MHz supply ripple through 10 ohm, 10 pF load | at most 10 mV | 1.012 | 1.5441 | fast code=63 | extracted | met |
 | supply current, from a transient | at most 40 uA | 21.05 | 21.048 | tt | extracted | met |
@@ -132,7 +132,7 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | largest collector-emitter voltage of any npn13G2, start-up included | at most 1.4 V | 0.9816 | 0.99882 | slow code=0 | extracted | met |
 | error amplifier input offset, sigma over mismatch samples | at most 0.5 mV |  | 0.15899 | tt, sigma of 30 samples | extracted | met |
 | integrated output noise 10 Hz to 100 kHz, estimated from .noise | at most 150 uV | 86.44 | 96.736 | fast | extracted | met (stretch) |
-| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1537 | 0.1719 | slow | model against extracted | met |
+| Verilog-A model against the transistors, trimmed VREF from -40 to 125 C | at most 1 mV | 0.1547 | 0.1731 | slow | model against extracted | met |
 | self-checking bench failures | at most 0  | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset | at most 0  | 0 | 0 | tt | RTL | met |
 | routing violations of the trim logic | at most 0  | 0 | 0 | tt | routed gates | met |
@@ -141,6 +141,7 @@ fast (ff, bcs passives, 3.6 V, 125 C), at codes 0 and 63 where the code matters.
 | hold slack at the slow corner, 5 % derate | at least 0 ns | 0.5677 | 0.5677 | tt | routed gates | met |
 | hold slack at the fast corner, 5 % derate | at least 0 ns | 0.1387 | 0.1387 | tt | routed gates | met |
 | spread of the end values of the three start-up runs, so that no run may end on a wrong level | at most 0.1 % | 0 | 0 | tt code=0 | extracted | met |
+| the trim's target less the magic voltage of the netlist under test, from its typical sweeps at 3.3 V | at least -0.5, at most 0.5 mV | 0.1938 | 0.1938 | tt | extracted | met |
 | VREF less the selected tap after the powered macro is written 32, 0, 63, 32, 25, 42 and 20 through the trim register | at most 1 mV | 0.0007935 | 0.00098175 | fast | extracted | met |
 | as trim_write, at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V | at most 1 mV |  | 0.00033921 | slow vdd=3.6 | extracted | met |
 | time for VREF to return within 0.1 % after an emptied 10 pF array is put back, the datasheet's figure | at most 35 us | 19.68 | 27.058 | slow code=0 | extracted | met |
@@ -183,30 +184,38 @@ came back after a power-down (note "Start-up kick chattering on VG" under `doc/f
 power-down bench has no case yet in which VDDD falls while the reference runs, which stands in
 `signoff/pending` (see Power-down).
 
-The same run's fault check caught all six planted faults: a start-up that never pulls Cs and VG
-(startup_level), an emitter ratio of seven (model_agreement), a reset value of 0 and a register
-written on the falling edge (logic_bench), a start-up kick that VG holds off after power-down
-(wake), and a tap label on the wrong wire of the core's layout (LVS).
+The same run's fault check caught all seven planted faults: a start-up that never pulls Cs and VG
+(startup_level), an emitter ratio of seven (model_agreement), a calibration left from an older
+circuit (magic_calibration), a reset value of 0 and a register written on the falling edge
+(logic_bench), a start-up kick that VG holds off after power-down (wake), and a tap label on the
+wrong wire of the core's layout (LVS).
 
 The amplifier's operating point at every corner and crossing, with each device's margin above
 saturation, is in the note "Amplifier operating point" under `doc/`. The least margin is 112 mV
 (M8c at fast).
 
-The whole of `.ci/run` on a clean clone of commit 0b787b9, with an empty HOME, took 45 minutes on
-this 8-core machine on 2026-12-26: 29 minutes in the models configuration's spec check, 15 in its
-fault check and under a minute for the drawn core's configuration. Three helpers drawing layouts
-used one core each for part of that time, so the figure is likely high. The run on commit 6f5b551, on an
-otherwise idle machine, took 40 minutes.
+The whole of `.ci/run` on a clean clone of commit e3ef537, with an empty HOME, took 84 minutes on
+this 8-core machine on 2026-12-27: 54 minutes in the models configuration's spec check, 30 in its
+fault check and under a minute for the drawn core's configuration. Scratch runs of the start-up,
+power-down and brown-out benches used up to eight cores during the first 42 minutes. The fault
+check ran on an otherwise idle machine, and its longest chain is the six start-up runs of
+startup_never_pulls in series, about 5 minutes each. The machine ran more slowly than on
+2026-12-26, when the whole run on commit 0b787b9 took 45 minutes (29 in the spec check, 15 in the
+fault check). `signoff sim signoff/anira.toml powerdown --corner tt --at code=0 -j 1` took 255 s
+on it when idle, against 111 s then.
 
 ## Trim
 
 The part is trimmed at 27 C, with VDDA at 3.3 V and 10 pF on VREF, by `anira.trim.trim`. The
 procedure reads VREF at code 32 and predicts a code with a step scaled by that reading. It then
 reads again and corrects by at most one step, and a predicted code past either end is clamped to
-it. The step is 3.51 mV, so the trim reaches 86 mV on either side of the magic voltage, about 4.5
+it. The step is 3.50 mV, so the trim reaches 86 mV on either side of the magic voltage, about 4.5
 sigma of the reset code's spread over mismatch. Its calibration (Vmagic, step and D) is written by
-`make magic` into `anira/magic.py`. The steps, the failure cases and the reach at each corner are
-described in the note "Production trim" under `doc/`.
+`make magic` into `anira/magic.py`. The magic bench of the sign-off finds the magic voltage again on
+the netlist under test, by the same definition, and holds the calibration's Vmagic within 0.5 mV of
+it, so a circuit change that moves the flat point fails CI until `make magic` is run again. The
+steps, the failure cases and the reach at each corner are described in the note "Production trim"
+under `doc/`.
 
 ## Trim register
 
@@ -257,7 +266,7 @@ stock final report gives the worst slack over both corners, so a hook at the end
 on the extracted parasitics and with the derate. The script takes those, checks that the worst of
 them equals the stock report's figure, and takes the router's violation count from its metrics.
 The figures below are from the `flow` and `logic` benches of the sign-off run named under
-Results (commit 6f5b551). The routed register holds 52 cells (894 um2), of which 35 are buffers
+Results (commit e3ef537). The routed register holds 52 cells (894 um2), of which 35 are buffers
 that repair hold against the 0.1 ns minimum input delay.
 
 | Figure | Limit | Result |
@@ -281,7 +290,7 @@ edges. Reset is released at 2 us, and single clock edges at 10 to 60 us write co
 must leave the code alone. Codes 25, 42 and 20 give each trim line its own pattern, so that swapped
 lines show. VREF is read against the selected tap 0.1 us before each write and at the end. The
 figures are from the trim_write and trim_write_crossing rows of the sign-off run named under
-Results (commit 6f5b551), with the extracted core and the other blocks as schematics. The limit is
+Results (commit e3ef537), with the extracted core and the other blocks as schematics. The limit is
 1 mV.
 
 | Corner | VDDA | VREF less the selected tap, worst of the seven reads |
@@ -342,13 +351,13 @@ No level of VREF or slope of its PTAT term is fitted from the whole reference. T
 the transistors with `anira.trim`, sweeps them from -40 to 125 C at the corner's supply, runs the
 model at the same code, and prints the largest difference as `model.error_mv`, which the
 specification's model_agreement row holds to 1 mV. The model bench of the sign-off run
-named under Results (commit 6f5b551) printed these figures on the extracted core:
+named under Results (commit e3ef537) printed these figures on the extracted core:
 
 | Corner | `model.error_mv` | `model.psrr_error_db` | `model.psrr_error32_db` |
 |--------|------------------|-----------------------|-------------------------|
-| tt     | 0.1538           | 1.264                 | 1.060                   |
-| slow   | 0.1720           | 0.929                 | 0.498                   |
-| fast   | 0.1549           | 1.726                 | 1.575                   |
+| tt     | 0.1547           | 1.150                 | 1.073                   |
+| slow   | 0.1731           | 1.038                 | 0.561                   |
+| fast   | 0.1552           | 1.557                 | 1.589                   |
 
 The planted fault `tests/faults/emitter_ratio.patch` gives Q2 seven units in the netlist and the
 layout alike, which LVS still matches and the bench must catch. Applied to a scratch copy of commit 813aa25 and
@@ -420,7 +429,7 @@ does not install.
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `anira.spice`; `bg_core`, `bg_trim_switches` and `anira_trim` are typed out by the scripts beside them |
-| `benches/` | ngspice decks, the trim, drift and model command benches, and the trim register's testbench and flow script |
+| `benches/` | ngspice decks, the trim, magic, drift and model command benches, and the trim register's testbench and flow script |
 | `model/` | the Verilog-A model of the macro |
 | `rtl/` | the trim register |
 | `flow/` | the trim register's OpenROAD configuration, constraints and hooks |

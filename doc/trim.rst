@@ -6,6 +6,11 @@ adjustment sets both the output and the temperature slope, because the code that
 magic voltage is the code whose slope is flat. The procedure is ``anira.trim.trim``. The tester
 supplies two functions, one that writes a code to TRIM[5:0] and one that reads VREF in volts.
 
+The reading must not load VREF. VREF is a tap with a source resistance of 34 to 63 kohm, which
+divides with the meter's input resistance, and the trim then moves the part up by the same amount.
+A 10 Mohm input, common on bench meters, reads up to 0.6 % low (6.5 mV at 63 kohm), which is more
+than the specification's 3 mV. Use a buffer or an input of 1 Gohm or more (under 0.07 mV).
+
 Steps
 -----
 

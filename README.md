@@ -63,9 +63,9 @@ The trimmed value is the magic voltage of `make magic` on commit b0ee43a. The ot
 this section are from the sign-off run named under Results. VREF has a source resistance of 34 to
 63 kohm, depending on code and corner (36, 55 and 57 kohm at codes 63, 32 and 0 at 27 C). After an
 emptied 10 pF array is put back beside the 10 pF load, VREF first drops by about half and then
-returns within 0.1 % in 16 us at the worst corner and code. The
-limit that the project holds it to is 35 us. A converter that samples VREF more often needs a
-buffer or a reservoir capacitor of its own.
+returns within 0.1 % in 16.9 us at tt and code 32, and in 27.1 us at the worst corner and code
+(slow, code 0). The limit that the project holds it to is 35 us. A converter that samples VREF
+more often needs a buffer or a reservoir capacitor of its own.
 
 ## Power-down
 

@@ -41,15 +41,16 @@ try:
             break
         if above <= below:
             sys.exit(f"the slope falls from code {low} to {low + 1}: {below * 1e6:.3f} to {above * 1e6:.3f} uV/C")
+        tried = low
         low = min(max(math.floor(low - below / (above - below)), FIRST), LAST - 1)
     else:
         sys.exit(f"no sign change of the slope between neighbouring codes {FIRST} to {LAST} "
-                 f"after {SEARCHES} pairs, last codes {low} and {low + 1}")
+                 f"after {SEARCHES} pairs, the last codes {tried} and {tried + 1}")
+    flat, vmagic = magic_point([low, low + 1], swept[low][0], [swept[low][1], swept[low + 1][1]])
 except SimulationError as error:
     sys.exit(f"temperature sweep failed: {error}")
-
-temps = swept[low][0]
-flat, vmagic = magic_point([low, low + 1], temps, [swept[low][1], swept[low + 1][1]])
+except ValueError as error:
+    sys.exit(f"no magic voltage: {error}")
 
 print(f"calibration_error_mv = {(calibration.vmagic - vmagic) * 1e3:.4f}")
 print(f"vmagic_v = {vmagic:.6f}")

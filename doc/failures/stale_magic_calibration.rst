@@ -2,9 +2,8 @@ Trim aimed at a stale magic voltage
 ===================================
 
 The calibration in ``anira/magic.py`` came from ``make magic`` on commit 62c5ef8 (Vmagic
-1.041479 V, flat code 31.65). The same command on the circuit of commit 593a7d8, which is the
-circuit of the sign-off run on 0b787b9, wrote Vmagic = 1.043349 V at flat code 32.48, 1.87 mV
-higher. Every part was thus trimmed about half a code below its flat point. Taken against the new
+1.041479 V, flat code 31.65). The same command on commit b0ee43a, whose circuit is that of the
+sign-off run on 0b787b9, wrote Vmagic = 1.043349 V at flat code 32.48, 1.87 mV higher. Every part was thus trimmed about half a code below its flat point. Taken against the new
 value, the trimmed figures of the sign-off run on 0b787b9 become -3.24 mV at slow (-1.37 mV
 before) and -3.69 mV in slow sample 13 (-1.82 mV before), outside the specification's 3 mV.
 

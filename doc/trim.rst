@@ -6,8 +6,9 @@ adjustment sets both the output and the temperature slope, because the code that
 magic voltage is the code whose slope is flat. The procedure is ``anira.trim.trim``. The tester
 supplies two functions, one that writes a code to TRIM[5:0] and one that reads VREF in volts.
 
-The reading must not load VREF. VREF is a tap with a source resistance of 34 to 63 kohm, which
-divides with the meter's input resistance, and the trim then moves the part up by the same amount.
+The reading must not load VREF. VREF is a tap with a source resistance of 34 to 63 kohm (the
+datasheet's Pins, from the sign-off run on e3ef537 with the extracted core), which divides
+with the meter's input resistance, and the trim then moves the part up by the same amount.
 A 10 Mohm input, common on bench meters, reads up to 0.6 % low (6.5 mV at 63 kohm), which is more
 than the specification's 3 mV. Use a buffer or an input of 1 Gohm or more (under 0.07 mV).
 
@@ -88,7 +89,7 @@ sweep covers codes 24 to 40 from -40 to 125 C at 3.3 V. Vmagic is VREF at 27 C o
 by interpolation, where the fitted slope is zero. s0 is the mean step at 27 C. D comes from three
 readings at codes 24, 32 and 40 with Q1's emitter area at 0.9, 1.0 and 1.1 times its drawn size,
 which is how the kit's mismatch moves it. The present calibration, from ``make magic`` on commit
-b0ee43a, is Vmagic = 1.04335 V, s0 = 3.5025 mV and D = 0.4211 V.
+b0ee43a with the core's schematic, is Vmagic = 1.04335 V, s0 = 3.5025 mV and D = 0.4211 V.
 
 The sweep runs outside CI, so the magic bench of the sign-off finds the magic voltage again on the
 netlist under test (the extracted core beside the other blocks' schematics) by the same definition,
